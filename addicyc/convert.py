@@ -1,0 +1,197 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+BITS = 10
+PHASES_PER_CONVERSION = 12
+LATENCY_PHASES = 19
+DC_INPUTS = 8
+LOW_LEVEL = 0.3  # of vdd
+HIGH_LEVEL = 0.7
+COLUMNS = ["time", "vdd", "pd", "dvalid"] + [f"dout{bit}" for bit in range(BITS)] + [
+    "vin", "vrp", "vrn", "p_supply"]
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}")
+    lines = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
+    if not lines:
+        raise MeasurementError(f"{path} is empty")
+
+    header = [name.lower() for name in lines[0][1]]
+    if any(is_number(name) for name in header):
+        raise MeasurementError(f"{path} has no header line of column names")
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise MeasurementError(f"{path} lacks columns {', '.join(missing)}")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number} has {len(fields)} values for {len(header)} columns")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number} does not parse")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasurementError(f"{path}:{number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path} has fewer than two rows")
+
+    data = np.array(rows)
+    table = {name: data[:, header.index(name)] for name in COLUMNS}
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return table
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def crossings(time, signal, threshold, rising):
+    # Linear interpolation between samples; a sample exactly on the threshold counts as below.
+    above = signal - threshold > 0
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    before = signal[index] - threshold[index]
+    after = signal[index + 1] - threshold[index + 1]
+    fraction = before / (before - after)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def value_at(table, name, instant):
+    return float(np.interp(instant, table["time"], table[name]))
+
+
+def trapezoid_mean(time, signal, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside],
+                             [np.interp(stop, time, signal)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def read_code(table, instant):
+    supply = value_at(table, "vdd", instant)
+    code = 0
+    for bit in range(BITS):
+        level = value_at(table, f"dout{bit}", instant)
+        if LOW_LEVEL * supply <= level <= HIGH_LEVEL * supply:
+            raise MeasurementError(
+                f"dout{bit} is {level:.3f} V with vdd {supply:.3f} V at {instant * 1e6:.4f} us")
+        if level > supply / 2:
+            code |= 1 << bit
+    return code
+
+
+def ideal_code(table, instant):
+    vin = value_at(table, "vin", instant)
+    vrp = value_at(table, "vrp", instant)
+    vrn = value_at(table, "vrn", instant)
+    lsb = (vrp - vrn) / 2**BITS
+    if not lsb > 0:
+        raise MeasurementError(f"vrp {vrp} V is not above vrn {vrn} V at {instant * 1e6:.4f} us")
+    return (vin - vrn) / lsb - 0.25
+
+
+def measure(table):
+    time = table["time"]
+    half_supply = table["vdd"] / 2
+
+    releases = crossings(time, table["pd"], half_supply, rising=False)
+    if releases.size == 0:
+        raise MeasurementError("PD never falls through vdd/2: no power-down release")
+    release = releases[0]
+
+    rises = crossings(time, table["dvalid"], half_supply, rising=True)
+    rises = rises[rises > release]
+    falls = crossings(time, table["dvalid"], half_supply, rising=False)
+
+    # A DVALID pulse still high at the end of the file has no middle to read.
+    pulses = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            pulses.append((rise, (rise + after[0]) / 2))
+    if len(pulses) < 1 + DC_INPUTS:
+        raise MeasurementError(
+            f"{len(pulses)} codes after the power-down release, {1 + DC_INPUTS} needed")
+
+    phase = float(np.median(np.diff(rises))) / PHASES_PER_CONVERSION
+    codes = []
+    ideals = []
+    for rise, middle in pulses:
+        sampled = rise - LATENCY_PHASES * phase
+        if sampled < time[0]:
+            raise MeasurementError(f"the sample of the code at {rise * 1e6:.4f} us precedes the file")
+        codes.append(read_code(table, middle))
+        ideals.append(ideal_code(table, sampled))
+
+    dc = range(1, 1 + DC_INPUTS)
+    low = min(dc, key=lambda index: ideals[index])
+    high = max(dc, key=lambda index: ideals[index])
+    if ideals[high] - ideals[low] < 1:
+        raise MeasurementError("the DC inputs do not span a code: no endpoint line")
+    slope = (codes[high] - codes[low]) / (ideals[high] - ideals[low])
+
+    def error(index):
+        return codes[index] - (codes[low] + slope * (ideals[index] - ideals[low]))
+
+    window_start = rises[2]
+    window_stop = rises[-1]
+    if not window_stop > window_start:
+        raise MeasurementError("no whole conversion after the third for the power window")
+
+    figures = []
+    for number, (code, ideal) in enumerate(zip(codes, ideals), 1):
+        figures.append((f"code_{number}", str(code)))
+        figures.append((f"ideal_code_{number}", f"{ideal:.3f}"))
+    figures += [
+        ("phase_ns", f"{phase * 1e9:.4f}"),
+        ("dc_err_lsb", f"{max(abs(error(index)) for index in dc):.4f}"),
+        ("wake_err_lsb", f"{abs(error(0)):.4f}"),
+        ("wake_code_us", f"{(rises[0] - release) * 1e6:.4f}"),
+        ("power_uw", f"{trapezoid_mean(time, table['p_supply'], window_start, window_stop) * 1e6:.4f}"),
+    ]
+    return figures
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments:
+        path = arguments[0]
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], "convert.dat")
+    else:
+        print("convert: give a file, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(read_table(path))
+    except MeasurementError as error:
+        print(f"convert: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,93 @@
+* Whole converter: wake-up sample then eight DC inputs, from discharged nodes
+
+* TIMING
+* Clock edges start at t0 + n*tper. PD is released 5 ns before the third
+* edge, so the first gated edge is that edge and the first sample is taken
+* at the eighth, the earliest case (0.838 us after release).
+.param tper = 166.6667n
+.param t0 = 100n
+.param trel = {t0 + 3*tper - 5n}
+.param ts0 = {t0 + 8*tper}
+.param tconv = {12*tper}
+.param tstop = {ts0 + 8*tconv + 21*tper}
+
+* INPUTS
+* Wake-up code 700, then codes 2 to 1021 at their centres VRN + (k + 0.25) LSB.
+.param lsb = {0.5/1024}
+.param vk0 = {0.3 + 700.25*lsb}
+.param vk1 = {0.3 + 2.25*lsb}
+.param vk2 = {0.3 + 147.25*lsb}
+.param vk3 = {0.3 + 293.25*lsb}
+.param vk4 = {0.3 + 438.25*lsb}
+.param vk5 = {0.3 + 584.25*lsb}
+.param vk6 = {0.3 + 729.25*lsb}
+.param vk7 = {0.3 + 875.25*lsb}
+.param vk8 = {0.3 + 1021.25*lsb}
+
+* SUPPLY, REFERENCES, INPUT
+vvdd vdd 0 {vdd}
+vvrp vrp 0 0.8
+rvrp vrp vrp_pin 100
+vvrn vrn 0 0.3
+rvrn vrn vrn_pin 100
+vvcm vcm 0 0.55
+rvcm vcm vcm_pin 100
+* VIN steps half a conversion before each sampling edge.
+vvin vin 0 pwl(0 {vk0}
++ {ts0+0.5*tconv} {vk0} {ts0+0.5*tconv+1n} {vk1}
++ {ts0+1.5*tconv} {vk1} {ts0+1.5*tconv+1n} {vk2}
++ {ts0+2.5*tconv} {vk2} {ts0+2.5*tconv+1n} {vk3}
++ {ts0+3.5*tconv} {vk3} {ts0+3.5*tconv+1n} {vk4}
++ {ts0+4.5*tconv} {vk4} {ts0+4.5*tconv+1n} {vk5}
++ {ts0+5.5*tconv} {vk5} {ts0+5.5*tconv+1n} {vk6}
++ {ts0+6.5*tconv} {vk6} {ts0+6.5*tconv+1n} {vk7}
++ {ts0+7.5*tconv} {vk7} {ts0+7.5*tconv+1n} {vk8})
+rvin vin vin_pin 1k
+
+* CONTROL PINS
+vclk clk 0 pulse(0 {vdd} {t0} 1n 1n {0.5*tper-1n} {tper})
+vpd pd 0 pwl(0 {vdd} {trel-1n} {vdd} {trel} 0)
+vrst rst_n 0 {vdd}
+ven en 0 {vdd}
+
+* CONVERTER
+xadc vdd 0 vin_pin vrp_pin vrn_pin vcm_pin clk pd rst_n gclk ctrl_rst_n
++ s1_samp s1_amp s1_fb s1_top s1_bot s1_cmp s2_samp s2_amp s2_fb s2_top s2_bot s2_cmp
++ hi1 lo1 hi2 lo2 addicyc
+
+* CONTROLLER
+* adc_ctrl runs in Icarus. Its 1 ns output delay stands for the flip-flops'
+* clock-to-output, which the phase driver's blanking window must cover.
+aadc [gclk ctrl_rst_n en hi1 lo1 hi2 lo2]
++ [d_clk d_rst_n d_en d_hi1 d_lo1 d_hi2 d_lo2] to_logic
+actl [d_clk d_rst_n d_en d_hi1 d_lo1 d_hi2 d_lo2]
++ [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
++  d_s2_samp d_s2_amp d_s2_fb d_s2_top d_s2_bot d_s2_cmp
++  d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid]
++ null controller
+adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
++  d_s2_samp d_s2_amp d_s2_fb d_s2_top d_s2_bot d_s2_cmp
++  d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid]
++ [s1_samp s1_amp s1_fb s1_top s1_bot s1_cmp s2_samp s2_amp s2_fb s2_top s2_bot s2_cmp
++  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] to_analog
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"] delay=1n
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+.include ip/addicyc.spice
+.include ip/stage1.spice
+.include ip/stage2.spice
+.include ip/phases.spice
+
+.option method=gear xtrtol=7
+.tran 0.2n {tstop} uic
+
+.control
+save vdd pd vin vrp vrn vcm dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vvdd#branch vvrp#branch vvrn#branch vvcm#branch
+run
+let p_supply = -(v(vdd)*i(vvdd) + v(vrp)*i(vvrp) + v(vrn)*i(vvrn) + v(vcm)*i(vvcm))
+set wr_singlescale
+set wr_vecnames
+wrdata convert.dat vdd pd dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vin vrp vrn p_supply
+.endc
+.end

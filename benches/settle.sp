@@ -1,0 +1,104 @@
+* Stage-1 residue settling: A1 from the sampling level, F1, and A4 with stage 2
+
+* TIMING
+* The clock skips five edges after the edges that start A1, F1 and A4, so
+* each of these phases lasts 1 us. The circuit cannot tell a stretched
+* phase from a normal one during its first 150 ns, and the end of the
+* stretched phase gives the settled value it is compared with.
+.param tper = 166.6667n
+.param t0 = 100n
+.param trel = {t0 + tper - 5n}
+.param ta1 = {t0 + 6*tper}
+.param tf1 = {t0 + 12*tper}
+.param ta2 = {t0 + 18*tper}
+.param ta4 = {t0 + 22*tper}
+.param tstop = {t0 + 29*tper}
+.param skip_on = 30n
+.param skip_off = {5.5*tper + 10n}
+
+* Full-scale input: d1 = +1 and every stage-1 residue between 0.17 and 0.24 V above VCM.
+.param vinput = 0.795
+
+* SUPPLY, REFERENCES, INPUT
+vvdd vdd 0 {vdd}
+vvrp vrp 0 0.8
+rvrp vrp vrp_pin 100
+vvrn vrn 0 0.3
+rvrn vrn vrn_pin 100
+vvcm vcm 0 0.55
+rvcm vcm vcm_pin 100
+vvin vin 0 {vinput}
+rvin vin vin_pin 1k
+
+* CONTROL PINS
+vclkp clkp 0 pulse(0 {vdd} {t0} 1n 1n {0.5*tper-1n} {tper})
+vskip skip 0 pwl(0 0
++ {ta1+skip_on} 0 {ta1+skip_on+1n} {vdd} {ta1+skip_off} {vdd} {ta1+skip_off+1n} 0
++ {tf1+skip_on} 0 {tf1+skip_on+1n} {vdd} {tf1+skip_off} {vdd} {tf1+skip_off+1n} 0
++ {ta4+skip_on} 0 {ta4+skip_on+1n} {vdd} {ta4+skip_off} {vdd} {ta4+skip_off+1n} 0)
+bclk clk 0 v = v(clkp) * (1 - v(skip)/{vdd})
+vpd pd 0 pwl(0 {vdd} {trel-1n} {vdd} {trel} 0)
+vrst rst_n 0 {vdd}
+ven en 0 {vdd}
+
+* CONVERTER
+xadc vdd 0 vin_pin vrp_pin vrn_pin vcm_pin clk pd rst_n gclk ctrl_rst_n
++ s1_samp s1_amp s1_fb s1_top s1_bot s1_cmp s2_samp s2_amp s2_fb s2_top s2_bot s2_cmp
++ hi1 lo1 hi2 lo2 addicyc
+
+* CONTROLLER
+aadc [gclk ctrl_rst_n en hi1 lo1 hi2 lo2]
++ [d_clk d_rst_n d_en d_hi1 d_lo1 d_hi2 d_lo2] to_logic
+actl [d_clk d_rst_n d_en d_hi1 d_lo1 d_hi2 d_lo2]
++ [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
++  d_s2_samp d_s2_amp d_s2_fb d_s2_top d_s2_bot d_s2_cmp
++  d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_dvalid]
++ null controller
+adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
++  d_s2_samp d_s2_amp d_s2_fb d_s2_top d_s2_bot d_s2_cmp]
++ [s1_samp s1_amp s1_fb s1_top s1_bot s1_cmp s2_samp s2_amp s2_fb s2_top s2_bot s2_cmp] to_analog
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"] delay=1n
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
+
+.include ip/addicyc.spice
+.include ip/stage1.spice
+.include ip/stage2.spice
+.include ip/phases.spice
+
+* MEASURES
+.meas tran a1_at150 find v(xadc.out1) at={ta1+150n}
+.meas tran a1_final find v(xadc.out1) at={ta1+6*tper-2n}
+.meas tran f1_at150 find v(xadc.out1) at={tf1+150n}
+.meas tran f1_final find v(xadc.out1) at={tf1+6*tper-2n}
+.meas tran a4_at150 find v(xadc.out1) at={ta4+150n}
+.meas tran a4_final find v(xadc.out1) at={ta4+6*tper-2n}
+.meas tran a2_vcm find v(vcm_pin) at={ta2+150n}
+.meas tran a1_step find v(xadc.out1) at={ta1-2n}
+
+.option method=gear xtrtol=7
+.tran 1n {tstop} 0 2n uic
+
+.control
+save xadc.out1 vcm_pin
+run
+let err_a1 = 1e6*abs(a1_at150 - a1_final)
+let err_f1 = 1e6*abs(f1_at150 - f1_final)
+let err_a4 = 1e6*abs(a4_at150 - a4_final)
+let err = err_a1
+if err_f1 > err
+  let err = err_f1
+end
+if err_a4 > err
+  let err = err_a4
+end
+let step_a1 = abs(a1_final - a1_step)
+let kick = 1e6*abs(a2_vcm - 0.55)
+echo "err_a1_uv = $&err_a1"
+echo "err_f1_uv = $&err_f1"
+echo "err_a4_uv = $&err_a4"
+echo "err_uv = $&err"
+echo "step_a1_v = $&step_a1"
+echo "vcm_kick_uv = $&kick"
+.endc
+.end

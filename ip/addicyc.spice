@@ -1,0 +1,34 @@
+* Addicyc analog top: both stages, references, bias and phase driver.
+* The controller adc_ctrl attaches at the ports from gclk to lo2.
+.subckt addicyc vdd vss vin vrp vrn vcm clk pd rst_n gclk ctrl_rst_n
++ s1_samp s1_amp s1_fb s1_top s1_bot s1_cmp s2_samp s2_amp s2_fb s2_top s2_bot s2_cmp hi1 lo1 hi2 lo2
+
+* REFERENCES AND BIAS
+* The feedback phase draws up to 1 pC from VCM. 10 pF on chip holds the
+* step to 0.1 V and the 100 Ohm source restores it in about 10 ns.
+xdcm vcm vss cap_cmim w=81.6e-6 l=81.6e-6
+xdrp vrp vss cap_cmim w=81.6e-6 l=81.6e-6
+xdrn vrn vss cap_cmim w=81.6e-6 l=81.6e-6
+xladder vrp vrn pd vthp vthn vdd vss ladder
+xbias pd vbn vbp vbcn vbcp vdd vss bias
+
+* PHASE DRIVER
+xphases clk pd rst_n s1_samp s1_amp s1_fb s1_top s1_bot s1_cmp s2_samp s2_amp s2_fb s2_top
++ s2_bot s2_cmp gclk ctrl_rst_n nbb tmo
++ s1_sh s1_shb s1_tx s1_txb s1_tc s1_tcb s1_bin s1_binb s1_bout s1_boutb s1_b1o s1_b1ob
++ s1_sel1 s1_sel1b s1_sel2 s1_sel2b s1_trk s1_trkb s1_cclk
++ s2_sh s2_shb s2_tx s2_txb s2_tc s2_tcb s2_bin s2_binb s2_bout s2_boutb s2_b1o s2_b1ob
++ s2_sel1 s2_sel1b s2_sel2 s2_sel2b s2_trk s2_trkb s2_cclk vdd vss phases
+
+* STAGES
+xs1 vin out1 vcm vrp vrn vthp vthn vbn vbp vbcn vbcp s1_sh s1_shb s1_tx s1_txb s1_tc s1_tcb
++ s1_bin s1_binb s1_bout s1_boutb s1_b1o s1_b1ob s1_sel1 s1_sel1b s1_sel2 s1_sel2b s1_trk s1_trkb
++ s1_cclk s1_amp s1_cmp nbb tmo hi1 lo1 vdd vss stage1
+xs2 out1 out2 vcm vrp vrn vthp vthn vbn vbp vbcn vbcp s2_sh s2_shb s2_tx s2_txb s2_tc s2_tcb
++ s2_bin s2_binb s2_bout s2_boutb s2_b1o s2_b1ob s2_sel1 s2_sel1b s2_sel2 s2_sel2b s2_trk s2_trkb
++ s2_cclk s2_amp s2_cmp nbb tmo hi2 lo2 vdd vss stage2
+
+* WIRE LOADS
+xwvin vin vss cparasitic c=50e-15
+xwbias vbn vss cparasitic c=30e-15
+.ends addicyc
