@@ -1,9 +1,6 @@
 Comparator bench: trip points, decision time and kickback at both taps
 
-* A 1e15 Ohm shunt on every node (1 fA at 1 V) is far below any current here.
-* Without it some mismatch draws stop the transient at a strobe edge with
-* "timestep too small".
-.option method=gear reltol=1e-4 rshunt=1e15
+.option method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}
@@ -70,7 +67,7 @@ repeat 11
   alter vsignalhi dc = $&level
   let level = tap_lo + (below_lo + above_lo) / 2
   alter vsignallo dc = $&level
-  tran 0.5n 365n
+  tran 1n 365n
   let window = time ge timeout
   let samples = length(time) * mean(window)
   let fired_hi = vecmin((v(outphi) gt v(vdd) / 2) and (v(readyhi) gt v(vdd) / 2) or (not window))
@@ -124,7 +121,7 @@ end
 * through the held decision (100 to 180 ns) and through reset (270 to 350 ns).
 alter vsignalhi dc = $&trip_hi
 alter vsignallo dc = $&trip_lo
-tran 0.5n 365n
+tran 1n 365n
 let before = (time ge 353.7e-9) and (time le 354.05e-9)
 let strobed = (time ge 354e-9) and (time le timeout)
 let held = (time ge 100e-9) and (time le 180e-9)
@@ -159,7 +156,7 @@ let level = trip_hi + 1e-3
 alter vsignalhi dc = $&level
 let level = trip_lo - 1e-3
 alter vsignallo dc = $&level
-tran 0.5n 365n
+tran 1n 365n
 let half = v(vdd)[0] / 2
 let strobe_s = -1
 let ready_hi_s = -1

@@ -56,8 +56,9 @@ xadc vdd 0 vin_pin vrp_pin vrn_pin vcm_pin clk pd rst_n gclk ctrl_rst_n
 + hi1 lo1 hi2 lo2 addicyc
 
 * CONTROLLER
-* adc_ctrl runs in Icarus. Its 1 ns output delay stands for the flip-flops'
-* clock-to-output, which the phase driver's blanking window must cover.
+* adc_ctrl runs in Icarus. Its 0.5 ns output delay stands for the
+* flip-flops' clock-to-output, which must end inside the phase driver's
+* blanking window and before its strobe.
 aadc [gclk ctrl_rst_n en hi1 lo1 hi2 lo2]
 + [d_clk d_rst_n d_en d_hi1 d_lo1 d_hi2 d_lo2] to_logic
 actl [d_clk d_rst_n d_en d_hi1 d_lo1 d_hi2 d_lo2]
@@ -71,7 +72,7 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 + [s1_samp s1_amp s1_fb s1_top s1_bot s1_cmp s2_samp s2_amp s2_fb s2_top s2_bot s2_cmp
 +  dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid] to_analog
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"] delay=1n
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"] delay=0.5n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 .include ip/addicyc.spice
@@ -79,12 +80,14 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 .include ip/stage2.spice
 .include ip/phases.spice
 
-.option method=gear xtrtol=7
-.tran 0.2n {tstop} uic
+* The event devices would cut the truncation tolerance to 1 for the whole
+* circuit and double the run time. At 7 a latch was seen to flip in one step.
+.option method=gear xtrtol=3
+.csparam tstop = {tstop}
 
 .control
 save vdd pd vin vrp vrn vcm dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vvdd#branch vvrp#branch vvrn#branch vvcm#branch
-run
+tran 1n $&tstop 0 5n uic
 let p_supply = -(v(vdd)*i(vvdd) + v(vrp)*i(vvrp) + v(vrn)*i(vvrn) + v(vcm)*i(vvcm))
 set wr_singlescale
 set wr_vecnames

@@ -36,7 +36,7 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 +  d_s2_samp d_s2_amp d_s2_fb d_s2_top d_s2_bot d_s2_cmp]
 + [s1_samp s1_amp s1_fb s1_top s1_bot s1_cmp s2_samp s2_amp s2_fb s2_top s2_bot s2_cmp] to_analog
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"] delay=1n
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"] delay=0.5n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 .include ip/addicyc.spice
@@ -44,15 +44,18 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 .include ip/stage2.spice
 .include ip/phases.spice
 
-.meas tran idd avg i(vvdd) from={tstart} to={tstop}
-.meas tran iref avg par('-i(vvrp)-i(vvrn)-i(vvcm)') from={tstart} to={tstop}
-
-.option method=gear xtrtol=7
-.tran 1n {tstop} 0 5n uic
+* The event devices would cut the truncation tolerance to 1 for the whole
+* circuit and double the run time. At 7 a latch was seen to flip in one step.
+.option method=gear xtrtol=3
+.csparam tstart = {tstart}
+.csparam tstop = {tstop}
 
 .control
 save vvdd#branch vvrp#branch vvrn#branch vvcm#branch
-run
+tran 1n $&tstop 0 5n uic
+meas tran idd avg i(vvdd) from=$&tstart to=$&tstop
+let iref_total = i(vvrp) + i(vvrn) + i(vvcm)
+meas tran iref avg iref_total from=$&tstart to=$&tstop
 let idd_ua = -1e6*idd
 let iref_ua = 1e6*abs(iref)
 echo "idd_ua = $&idd_ua"

@@ -58,7 +58,7 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 +  d_s2_samp d_s2_amp d_s2_fb d_s2_top d_s2_bot d_s2_cmp]
 + [s1_samp s1_amp s1_fb s1_top s1_bot s1_cmp s2_samp s2_amp s2_fb s2_top s2_bot s2_cmp] to_analog
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"] delay=1n
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/adc_ctrl.vvp"] delay=0.5n
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 .include ip/addicyc.spice
@@ -66,39 +66,60 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 .include ip/stage2.spice
 .include ip/phases.spice
 
-* MEASURES
-.meas tran a1_at150 find v(xadc.out1) at={ta1+150n}
-.meas tran a1_final find v(xadc.out1) at={ta1+6*tper-2n}
-.meas tran f1_at150 find v(xadc.out1) at={tf1+150n}
-.meas tran f1_final find v(xadc.out1) at={tf1+6*tper-2n}
-.meas tran a4_at150 find v(xadc.out1) at={ta4+150n}
-.meas tran a4_final find v(xadc.out1) at={ta4+6*tper-2n}
-.meas tran a2_vcm find v(vcm_pin) at={ta2+150n}
-.meas tran a1_step find v(xadc.out1) at={ta1-2n}
-
-.option method=gear xtrtol=7
-.tran 1n {tstop} 0 2n uic
+* The event devices would cut the truncation tolerance to 1 for the whole
+* circuit and double the run time. At 7 a latch was seen to flip in one step.
+.option method=gear xtrtol=3
+.csparam tstop = {tstop}
+.csparam ta1 = {ta1}
+.csparam tf1 = {tf1}
+.csparam ta2 = {ta2}
+.csparam ta4 = {ta4}
+.csparam tlong = {6*tper - 2n}
+.csparam tper = {tper}
 
 .control
 save xadc.out1 vcm_pin
-run
+tran 1n $&tstop 0 2n uic
+
+* MEASURES
+let t = ta1 + 150n
+meas tran a1_at150 find v(xadc.out1) at=$&t
+let t = ta1 + tlong
+meas tran a1_final find v(xadc.out1) at=$&t
+let t = ta1 - 2n
+meas tran a1_step find v(xadc.out1) at=$&t
+let t = tf1 + 150n
+meas tran f1_at150 find v(xadc.out1) at=$&t
+let t = tf1 + tlong
+meas tran f1_final find v(xadc.out1) at=$&t
+let t = ta4 + 150n
+meas tran a4_at150 find v(xadc.out1) at=$&t
+let t = ta4 + tlong
+meas tran a4_final find v(xadc.out1) at=$&t
+let t = ta2 + 150n
+meas tran a2_vcm find v(vcm_pin) at=$&t
+let t = tf1 + tper
+meas tran f1_vcm_low min v(vcm_pin) from=$&tf1 to=$&t
+
 let err_a1 = 1e6*abs(a1_at150 - a1_final)
 let err_f1 = 1e6*abs(f1_at150 - f1_final)
 let err_a4 = 1e6*abs(a4_at150 - a4_final)
 let err = err_a1
-if err_f1 > err
+if err_f1 gt err
   let err = err_f1
 end
-if err_a4 > err
+if err_a4 gt err
   let err = err_a4
 end
 let step_a1 = abs(a1_final - a1_step)
 let kick = 1e6*abs(a2_vcm - 0.55)
+let dip = 1e3*(0.55 - f1_vcm_low)
 echo "err_a1_uv = $&err_a1"
 echo "err_f1_uv = $&err_f1"
 echo "err_a4_uv = $&err_a4"
 echo "err_uv = $&err"
 echo "step_a1_v = $&step_a1"
+echo "vcm_dip_mv = $&dip"
 echo "vcm_kick_uv = $&kick"
 .endc
 .end

@@ -21,11 +21,14 @@ xsync2 run gclk wake1 pd_n vdd vss sg13g2_dfrbpq_1
 xrst ctrl_rst_n rst_n run vdd vss sg13g2_and2_1
 
 * EDGE TIMING
-* g_a and g_b are one and two delay cells after the edge. The gap and the
+* g_b, three delay cells after the edge, must come after the controller's
+* outputs have moved (its clock-to-output is 0.5 ns in the benches), or a
+* strobe would reopen for the rest of a phase that ends. The gap and the
 * decision timeout are RC delays on rppd and cap_cmim, because a chain of
 * delay cells would be long and their spread is no better.
 xga g_a gclk vdd vss sg13g2_dlygate4sd3_1
-xgb g_b g_a vdd vss sg13g2_dlygate4sd3_1
+xgm g_m g_a vdd vss sg13g2_dlygate4sd3_1
+xgb g_b g_m vdd vss sg13g2_dlygate4sd3_1
 
 xgapi gap_in gclk vdd vss sg13g2_inv_1
 xrgap gap_in gap_rc vss rppd w=0.5e-6 l=115e-6  ; 60 kOhm
@@ -35,7 +38,7 @@ xgapd gap_b g_gap vdd vss sg13g2_inv_1
 
 xtmoi tmo_in gclk vdd vss sg13g2_inv_1
 xrtmo tmo_in tmo_rc vss rppd w=0.5e-6 l=230e-6  ; 120 kOhm
-xctmo tmo_rc vss cap_cmim w=9.3e-6 l=9.3e-6     ; 130 fF, strobe plus 10 ns at tt
+xctmo tmo_rc vss cap_cmim w=8.16e-6 l=8.16e-6   ; 100 fF, strobe plus 10 ns at tt
 xtmoo g_tmo tmo_rc vdd vss sg13g2_inv_1
 xtmod tmo g_tmo vdd vss sg13g2_buf_1
 
