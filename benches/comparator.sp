@@ -3,17 +3,17 @@ Comparator bench: trip points, decision time and kickback at both taps
 .option method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCES
+* No decoupling capacitors on the reference pins here: the kit's cap_cmim has
+* 55 mOhm in series, and a 10 pF one stopped some transients with "timestep
+* too small". The ladder draws a steady 2.6 uA, 0.26 mV across 100 Ohm.
 vsupply vdd 0 {vdd}
 vpd pd 0 0
 vrpsource vrpsource 0 0.8
 rrp vrpsource vrp 100
-xdecouplerp vrp 0 cap_cmim w=81.6e-6 l=81.6e-6
 vrnsource vrnsource 0 0.3
 rrn vrnsource vrn 100
-xdecouplern vrn 0 cap_cmim w=81.6e-6 l=81.6e-6
 vcmsource vcmsource 0 0.55
 rcm vcmsource vcm 100
-xdecouplecm vcm 0 cap_cmim w=81.6e-6 l=81.6e-6
 xladder vrp vrn pd vthp vthn vdd 0 ladder
 
 * SIGNALS
@@ -122,7 +122,7 @@ end
 alter vsignalhi dc = $&trip_hi
 alter vsignallo dc = $&trip_lo
 tran 1n 365n
-let before = (time ge 353.7e-9) and (time le 354.05e-9)
+let before = (time ge 353.95e-9) and (time le 354.05e-9)
 let strobed = (time ge 354e-9) and (time le timeout)
 let held = (time ge 100e-9) and (time le 180e-9)
 let resetting = (time ge 270e-9) and (time le 350e-9)

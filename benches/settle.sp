@@ -66,9 +66,9 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 .include ip/stage2.spice
 .include ip/phases.spice
 
-* The event devices would cut the truncation tolerance to 1 for the whole
-* circuit and double the run time. At 7 a latch was seen to flip in one step.
-.option method=gear xtrtol=3
+* The event devices cut the truncation tolerance to 1 for the whole circuit.
+* Keep it there: at 3 and 7 closed latches were seen to flip in one step.
+.option method=gear
 .csparam tstop = {tstop}
 .csparam ta1 = {ta1}
 .csparam tf1 = {tf1}

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan by hand. A second reading of the plan added cases 12 to 15. Each row gives the failing case found for the plan, its severity, the fix, and the bench or test in this repository that covers it. A bench named here runs in ``signoff run signoff/addicyc.toml`` at every corner unless the row says otherwise. Figures are in the README's results table and in doc/design_notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The C1 top plates returned to an internal bias node. At tt with VIN = 0.66 V, F1 drew 0.28 pC from a 25 kOhm, 10 pF node that was still 7.4 mV off at the end of A2, 7.6 LSB of INL.
+     - high
+     - Top plates and the OTA's positive input use the VCM pin, a bench reference with a 100 Ohm source, decoupled on chip by 10 pF.
+     - convert (the real reference network at every corner); settle prints ``vcm_dip_mv`` during F1 and ``vcm_kick_uv`` 150 ns into A2.
+   * - 2
+     - A comparator's input moved before it had decided. With VIN = 0.63 V, d1 taken after the select moved to OUT1 gave code 511 instead of 676.
+     - high
+     - Each pair decides on a held input. The selects open with the top plates, the strobe follows three delay cells later, and the selects stay open until the pair is reset. Reference switches wait for done (both ready, or the timeout).
+     - comparator (decision time at 1 mV on both taps); decode; settle and convert with the real comparators.
+   * - 3
+     - A minimum-length StrongARM pair at ss_cold integrated for about 300 ns at the 0.4875 V tap.
+     - high
+     - Input pair at L = 0.5 um, where the kit's NMOS threshold is lowest. Decision time is taken out of the settling budget.
+     - comparator prints ``decision_hi_ns`` and ``decision_lo_ns`` at every corner.
+   * - 4
+     - Switch resistance was missing from the settling budget. At ss_hot two 10 kOhm switches pushed A1 to 255 ns.
+     - high
+     - Every switch in a C1 path is a 10 um / 0.4 um transmission gate, below 1 kOhm at the slow corners.
+     - settle (A1 from the sampling level, F1, and A4 with stage 2, switches in place) at every corner.
+   * - 5
+     - The noise budget was optimistic: 168 uV at 85 C with C1 = 1 pF and a noise factor near 3.
+     - medium
+     - C1 = C2 = 2 pF, fixed by the error budget (``python3 -m addicyc.budget``).
+     - tests/test_budget.py reproduces the plan's noise at 1 and 2 pF. The ``.noise`` estimate that feeds model_sndr comes with the model and is listed as pending.
+   * - 6
+     - The OTA had no headroom at the residue rails at ss, 1.08 V.
+     - medium
+     - Output stacks biased for the 0.30 to 0.80 V swing. ota1 prints the gain at 0.30 and 0.80 V.
+     - ota1 (``gain_lo_db``, ``gain_hi_db``) at every corner; convert at every corner.
+   * - 7
+     - The first sample drifted to 1.0 to 1.33 us with an asynchronous release.
+     - medium
+     - A clock gate and a two-flop synchroniser in the phase driver. The controller samples at its fourth edge, 0.83 to 1.0 us after release for any clock phase.
+     - convert (wake rows, earliest case); startup.
+   * - 8
+     - Power-down current left out the logic that runs in power-down.
+     - medium
+     - The kit clock gate stops the clock at the phase driver's input and the controller is held in reset.
+     - powerdown, with the clock gate, synchroniser and phase driver as transistors and the bench clock running.
+   * - 9
+     - Redundancy closed only on the comparator target, and stage-2 injection was not counted.
+     - medium
+     - Comparator target 30 mV, half-size dummies on every top-plate switch, stage-2 top-plate switches at minimum size.
+     - comparator (30 mismatch samples at every corner). The mismatch sample of the whole converter is listed as pending.
+   * - 10
+     - CI time rested on an unmeasured 6 minutes a corner.
+     - medium
+     - Four corners. The convert deck's run time is recorded in doc/design_notes.md.
+     - The CPU time of each bench in the signoff logs of every CI run.
+   * - 11
+     - Test inputs at k + 0.5 LSB sat 122 uV from the next code edge.
+     - low
+     - Inputs at VRN + (k + 0.25) LSB.
+     - tests/test_convert.py (0 LSB on ideal codes, at most 1 LSB with 0.4 LSB added).
+   * - 12
+     - A comparator resolving after the 10 ns timeout gave the references one digit and the controller another (768 instead of 256).
+     - high
+     - decode holds each decision in a latch that is open only from the strobe to done, and both the reference gates and the controller read it.
+     - decode bench, project rows late_decision and early_decision, at every corner.
+   * - 13
+     - Kickback on a floating comparator input could use up the redundancy, and a bench driving the input from a source would not see it.
+     - high
+     - cmp_select holds the signal and the threshold on equal capacitors through matched switches, so kickback is common-mode.
+     - comparator, with cmp_select and the ladder in place (``offset_mv``, ``kickback_mv``).
+   * - 14
+     - Fixed residue shifts clipped full-scale inputs while the DC inputs stopped at code 1007.
+     - medium
+     - The outer DC inputs are codes 2 and 1021. The model must carry the shift without recentring its sine.
+     - convert at every corner; the model's rule is in signoff/pending until the model is built.
+   * - 15
+     - The bias could stay at zero current when the supply rises with PD already low.
+     - medium
+     - The start-up aid acts whenever PD is low and the bias current is absent, not at a release edge.
+     - startup prints ``ramp_settle_us`` for a 10 us supply ramp with PD low, held by the project row bias_ramp_startup.

@@ -5,10 +5,21 @@ These notes keep each design failure met while building Addicyc, with its cause 
 ## Simulation set-up
 
 ### The whole-converter deck ran for hours
-The first convert deck asked for `tran 0.2n`. ngspice caps the internal step at the print step when no maximum is given, so the run took a step of 0.2 ns or less for 21 us. The XSPICE bridges and the co-simulated controller also make ngspice cut the truncation tolerance to 1 for the whole circuit. A 2 us excerpt took 166 s. We now give a print step of 1 ns with a maximum of 5 ns, and `.option xtrtol=7` keeps the usual truncation tolerance. The same excerpt then took 92 s.
+The first convert deck asked for `tran 0.2n`. ngspice caps the internal step at the print step when no maximum is given, so the run took a step of 0.2 ns or less for 21 us. The XSPICE bridges and the co-simulated controller also make ngspice cut the truncation tolerance to 1 for the whole circuit. A 2 us excerpt took 166 s. We now give a print step of 1 ns with a maximum of 5 ns, and `.option xtrtol=7` keeps the usual truncation tolerance. The same excerpt then took 92 s, but see the next note.
+
+### Closed latches flipped in one time step
+With the truncation tolerance at 7, and again at 3, the settle bench showed a kit latch (sg13g2_dlhq_1) and a comparator's SR latch change state in a single 0.3 to 0.6 ns step while their gates were closed, at moments when a nearby RC delay switched. The residue then ran to the rail. The same deck with the tolerance at 1 (ngspice's own choice with event devices) or at 3 with reltol = 1e-4 kept every decision and agreed to 0.1 mV. We keep the tolerance at 1. The settle bench takes 3.9 min at tt with it, against 3.5 min at 3.
 
 ### A controller can be co-simulated once in a process
 Icarus cannot be started twice in one ngspice process ("This VVP simulation has already run and can not be reused"). A second `tran` after `reset`, or a second d_cosim instance, gets a controller with no ports. The settle bench therefore takes its settled reference from one run: the clock skips five edges after the edges that start A1, F1 and A4, and the end of each stretched phase gives the value the 150 ns point is compared with. Decks keep their analysis inside `.control` (lengths come in through `.csparam`), because a `.tran` card in a batch deck is run a second time after the control section.
 
 ### Decision flip-flops replaced by latches
 The first decode used three kit flip-flops a stage. The digital cells were 69 % of the 922 transistors, and each Newton iteration cost about 7 ms. Each decision is now held by a kit latch (sg13g2_dlhq_1) that is open from the strobe until done, which removes 120 transistors and the reset pulse the flip-flops needed.
+
+## Phase driver and decode
+
+### A strobe reopened at the end of each decision phase
+The first phase driver strobed two delay cells (0.8 ns at tt, about 0.55 ns at ff_cold) after the edge, while the co-simulated controller moved its outputs 1 ns after the edge. At the end of a decision phase the strobe enable was therefore still high when the strobe window reopened. The pair was strobed again for a few hundred ps, the decision latches opened on a reset comparator, and A4's second phase lost d4 (OUT1 went from 0.737 V to 0.986 V in the settle bench). The strobe now comes three delay cells after the edge (1.2 ns at tt, 0.8 ns at ff_cold), and the benches give the controller a clock-to-output of 0.5 ns. This is a timing requirement on the controller, whose flow must keep its clock-to-output below the phase driver's three delay cells.
+
+### The decision timeout was 12.8 ns
+With 120 kOhm and 130 fF the timeout came 12.8 ns after the strobe at tt. The capacitor is now 100 fF. The decode bench measures 8.9 ns at tt, 10.8 ns at ss_hot, 11.3 ns at ss_cold and 7.3 ns at ff_cold from the strobe to done.
