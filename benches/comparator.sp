@@ -3,9 +3,10 @@ Comparator bench: trip points, decision time and kickback at both taps
 .option method=gear reltol=1e-4
 
 * SUPPLY AND REFERENCES
-* No decoupling capacitors on the reference pins here: the kit's cap_cmim has
-* 55 mOhm in series, and a 10 pF one stopped some transients with "timestep
-* too small". The ladder draws a steady 2.6 uA, 0.26 mV across 100 Ohm.
+* The reference pins have no decoupling here. With 10 pF of cap_cmim (55 mOhm
+* in series inside the kit cell) on them, an ss_hot mismatch draw stopped with
+* "timestep too small" at vrp. The ladder draws a steady 2.6 uA, which drops
+* 0.26 mV across each 100 Ohm.
 vsupply vdd 0 {vdd}
 vpd pd 0 0
 vrpsource vrpsource 0 0.8

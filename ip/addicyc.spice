@@ -5,10 +5,20 @@
 
 * REFERENCES AND BIAS
 * The feedback phase draws up to 1 pC from VCM. 10 pF on chip holds the
-* step to 0.1 V and the 100 Ohm source restores it in about 10 ns.
-xdcm vcm vss cap_cmim w=81.6e-6 l=81.6e-6
-xdrp vrp vss cap_cmim w=81.6e-6 l=81.6e-6
-xdrn vrn vss cap_cmim w=81.6e-6 l=81.6e-6
+* step to 0.1 V and the 100 Ohm source restores it in about 10 ns. Each
+* decoupler is four 2.5 pF units, inside the kit's size range.
+xdcm1 vcm vss cap_cmim w=40.8e-6 l=40.8e-6
+xdcm2 vcm vss cap_cmim w=40.8e-6 l=40.8e-6
+xdcm3 vcm vss cap_cmim w=40.8e-6 l=40.8e-6
+xdcm4 vcm vss cap_cmim w=40.8e-6 l=40.8e-6
+xdrp1 vrp vss cap_cmim w=40.8e-6 l=40.8e-6
+xdrp2 vrp vss cap_cmim w=40.8e-6 l=40.8e-6
+xdrp3 vrp vss cap_cmim w=40.8e-6 l=40.8e-6
+xdrp4 vrp vss cap_cmim w=40.8e-6 l=40.8e-6
+xdrn1 vrn vss cap_cmim w=40.8e-6 l=40.8e-6
+xdrn2 vrn vss cap_cmim w=40.8e-6 l=40.8e-6
+xdrn3 vrn vss cap_cmim w=40.8e-6 l=40.8e-6
+xdrn4 vrn vss cap_cmim w=40.8e-6 l=40.8e-6
 xladder vrp vrn pd vthp vthn vdd vss ladder
 xbias pd vbn vbp vbcn vbcp vdd vss bias
 

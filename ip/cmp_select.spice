@@ -3,10 +3,11 @@
 
 * SIGNAL SIDE
 * Small switches for small injection into the holds and the taps. About 18 kOhm
-* at mid-scale at ss_cold, so a hold settles with a 4 ns time constant.
+* at mid-scale at ss_cold: a full-scale step through 1 kOhm settles to 0.1 mV
+* in 57 ns at the slow corners.
 xsel1 in1 sig sel1 sel1b vdd vss tgate wn=0.5e-6 wp=0.5e-6 l=0.4e-6
 xsel2 in2 sig sel2 sel2b vdd vss tgate wn=0.5e-6 wp=0.5e-6 l=0.4e-6
-* 216 fF holds the regeneration kickback below 4 mV at ff_cold.
+* 216 fF holds the regeneration kickback to 4.2 mV at ff_cold, the worst corner.
 xholdsig sig vss cap_cmim w=12e-6 l=12e-6
 
 * THRESHOLD SIDE

@@ -4,8 +4,8 @@
 * INPUT PAIR
 * Separate instances, so each draws its own mismatch. At L = 0.5 um the NMOS
 * threshold at ss_cold is 0.35 V against 0.52 V at 0.13 um, and the current
-* per width at the 0.4875 V tap is near its best over length. 0.75 um2 keeps
-* the pair near 5.5 mV sigma and its gate charge small against the holds.
+* per width at the 0.4875 V tap is near its best over length. 0.75 um2 gives
+* the pair 6.4 mV sigma and keeps its gate charge small against the holds.
 xinp drainp inp tail vss sg13_lv_nmos w=1.5e-6 l=0.5e-6 as=0.51e-12 ad=0.51e-12 ps=3.68e-6 pd=3.68e-6
 xinn drainn inn tail vss sg13_lv_nmos w=1.5e-6 l=0.5e-6 as=0.51e-12 ad=0.51e-12 ps=3.68e-6 pd=3.68e-6
 

@@ -3,7 +3,7 @@
 
 * POWER-DOWN SWITCH
 * Its body is tied to VRP, so it has no body effect. Eight fingers, since one
-* finger this wide conducts far less than its width suggests. 100 to 130 Ohm
+* finger this wide conducts far less than its width suggests. 70 to 130 Ohm
 * over the corners lowers the taps by at most 0.2 mV.
 xoff vrp pd top vrp sg13_lv_pmos w=40e-6 l=0.13e-6 ng=8 as=9.1e-12 ad=7.6e-12 ps=53.6e-6 pd=43e-6
 
