@@ -82,10 +82,11 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 
 * The event devices cut the truncation tolerance to 1 for the whole circuit.
 * Keep it there: at 3 and 7 closed latches were seen to flip in one step.
-* rshunt gives the floating inner nodes of off stacks a path to ground. The
-* run stopped with a collapsed step at an edge without it. 1 TOhm moves a
-* held 150 fF node by less than 5 uV in a conversion.
-.option method=gear rshunt=1e12
+* The step collapsed at clock edges with the default reltol, with or
+* without rshunt. rshunt gives the floating inner nodes of off stacks a
+* path to ground, and 1 TOhm moves a held 150 fF node by less than 5 uV in
+* a conversion.
+.option method=gear reltol=1e-4 rshunt=1e12
 .csparam tstop = {tstop}
 
 .control

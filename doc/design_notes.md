@@ -17,7 +17,7 @@ Icarus cannot be started twice in one ngspice process ("This VVP simulation has 
 The first decode used three kit flip-flops a stage. The digital cells were 69 % of the 922 transistors, and each Newton iteration cost about 7 ms. Each decision is now held by a kit latch (sg13g2_dlhq_1) that is open from the strobe until done, which removes 120 transistors and the reset pulse the flip-flops needed.
 
 ### The step collapsed at a clock edge
-With the tolerance at 1 the settle bench stopped at 2.1003 us and the convert deck once at 1.6003 us, both 0.3 ns into an A1-to-F1 clock edge, with "timestep too small" and no node named. The circuit had many inner nodes of off transistor stacks with no DC path. `rshunt=1e12` (1 TOhm from every node to ground) and a 0.5 ns maximum step each let the same deck run through. We use rshunt, which costs no time. It moves a held 150 fF comparator input by less than 5 uV over a conversion and the X node by far less.
+With the tolerance at 1 the settle bench stopped at 2.1003 us and the convert deck once at 1.6003 us, both 0.3 ns into an A1-to-F1 clock edge, with "timestep too small" and no node named. The circuit had many inner nodes of off transistor stacks with no DC path. `rshunt=1e12` (1 TOhm from every node to ground) and a 0.5 ns maximum step each let the same deck run through. rshunt alone did not last: the settle bench at ff_cold then stopped the same way at 4.8503 us. The co-simulated decks now run with reltol = 1e-4 as well as rshunt, which costs about a third more time (settle at tt, 3.9 to 5.2 min). rshunt moves a held 150 fF comparator input by less than 5 uV over a conversion and the X node by far less.
 
 ## Phase driver and decode
 
