@@ -80,6 +80,7 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 .csparam ta4 = {ta4}
 .csparam tlong = {6*tper - 2n}
 .csparam tper = {tper}
+.csparam vinput = {vinput}
 
 .control
 save xadc.out1 vcm_pin
@@ -118,11 +119,16 @@ end
 let step_a1 = abs(a1_final - a1_step)
 let kick = 1e6*abs(a2_vcm - 0.55)
 let dip = 1e3*(0.55 - f1_vcm_low)
+
+* Fixed residue shift referred to the input: A4 against the ideal residue
+* 16 (VIN - VCM) - 15 Vref with Vref = 0.25 V, divided by the gain of 16.
+let shift = (a4_final - 0.55 - 16*(vinput - 0.55) + 15*0.25) / 16 / (0.5/1024)
 echo "err_a1_uv = $&err_a1"
 echo "err_f1_uv = $&err_f1"
 echo "err_a4_uv = $&err_a4"
 echo "err_uv = $&err"
 echo "step_a1_v = $&step_a1"
+echo "shift_lsb = $&shift"
 echo "vcm_dip_mv = $&dip"
 echo "vcm_kick_uv = $&kick"
 .endc

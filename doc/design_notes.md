@@ -26,3 +26,8 @@ The first phase driver strobed two delay cells (0.8 ns at tt, about 0.55 ns at f
 
 ### The decision timeout was 12.8 ns
 With 120 kOhm and 130 fF the timeout came 12.8 ns after the strobe at tt. The capacitor is now 100 fF. The decode bench measures 8.9 ns at tt, 10.8 ns at ss_hot, 11.3 ns at ss_cold and 7.3 ns at ff_cold from the strobe to done.
+
+## Stage 1
+
+### Fixed residue shift
+The settle bench drives VIN 245 mV above VCM, so every stage-1 decision is +1 and the ideal A4 residue is 16 (VIN - VCM) - 15 Vref = 170 mV. With single-finger 10 um transmission gates on the top plates, A4 ended 17.4 mV high, which is 2.2 LSB at the input. Each amplification after A1 added about 2.1 mV, A1 only 0.3 mV. The kit's model gives a single wide finger too little conduction and too much channel charge, so the transmission gates are now split into fingers of at most 2.5 um. A4 then ends 9.3 mV high, 1.2 LSB at the input (settle at tt, ``shift_lsb``), which is about the 1 LSB that the redundancy budget allows for all fixed shifts together. We also tried PMOS 1.5 times wider than NMOS on the top-plate switches, to balance their channel charge at VCM. The shift grew to 1.8 LSB, so that change was not kept.
