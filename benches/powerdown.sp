@@ -15,7 +15,8 @@ vvcm vcm 0 0.55
 rvcm vcm vcm_pin 100
 vvin vin 0 0.55
 rvin vin vin_pin 1k
-vclk clk 0 pulse(0 {vdd} 50n 1n 1n {0.5*tper-1n} {tper})
+vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n {0.5*tper-1n} {tper})
+rclk clk_source clk 50
 vpd pd 0 {vdd}
 vrst rst_n 0 {vdd}
 ven en 0 {vdd}

@@ -36,8 +36,10 @@ vskip skip 0 pwl(0 0
 + {ta1+skip_on} 0 {ta1+skip_on+1n} {vdd} {ta1+skip_off} {vdd} {ta1+skip_off+1n} 0
 + {tf1+skip_on} 0 {tf1+skip_on+1n} {vdd} {tf1+skip_off} {vdd} {tf1+skip_off+1n} 0
 + {ta4+skip_on} 0 {ta4+skip_on+1n} {vdd} {ta4+skip_off} {vdd} {ta4+skip_off+1n} 0)
-bclk clk 0 v = v(clkp) * (1 - v(skip)/{vdd})
-vpd pd 0 pwl(0 {vdd} {trel-1n} {vdd} {trel} 0)
+bclk clk_source 0 v = v(clkp) * (1 - v(skip)/{vdd})
+rclk clk_source clk 50
+vpd pd_source 0 pwl(0 {vdd} {trel-1n} {vdd} {trel} 0)
+rpd pd_source pd 50
 vrst rst_n 0 {vdd}
 ven en 0 {vdd}
 
