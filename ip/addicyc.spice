@@ -6,19 +6,34 @@
 * REFERENCES AND BIAS
 * The feedback phase draws up to 1 pC from VCM. 10 pF on chip holds the
 * step to 0.1 V and the 100 Ohm source restores it in about 10 ns. Each
-* decoupler is four 2.5 pF units, inside the kit's size range.
-xdcm1 vcm vss cap_cmim w=40.8e-6 l=40.8e-6
-xdcm2 vcm vss cap_cmim w=40.8e-6 l=40.8e-6
-xdcm3 vcm vss cap_cmim w=40.8e-6 l=40.8e-6
-xdcm4 vcm vss cap_cmim w=40.8e-6 l=40.8e-6
-xdrp1 vrp vss cap_cmim w=40.8e-6 l=40.8e-6
-xdrp2 vrp vss cap_cmim w=40.8e-6 l=40.8e-6
-xdrp3 vrp vss cap_cmim w=40.8e-6 l=40.8e-6
-xdrp4 vrp vss cap_cmim w=40.8e-6 l=40.8e-6
-xdrn1 vrn vss cap_cmim w=40.8e-6 l=40.8e-6
-xdrn2 vrn vss cap_cmim w=40.8e-6 l=40.8e-6
-xdrn3 vrn vss cap_cmim w=40.8e-6 l=40.8e-6
-xdrn4 vrn vss cap_cmim w=40.8e-6 l=40.8e-6
+* decoupler is four 2.5 pF units, inside the kit's size range, each behind
+* about 40 Ohm of rppd. Without that resistance the 55 mOhm inside the kit's
+* capacitor made the pin node so stiff that a run stopped at a reference
+* switch edge (convert at ff_cold, node vrp_pin).
+xrvcm1 vcm vcm_dec1 vss rppd w=5e-6 l=0.5e-6
+xdvcm1 vcm_dec1 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvcm2 vcm vcm_dec2 vss rppd w=5e-6 l=0.5e-6
+xdvcm2 vcm_dec2 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvcm3 vcm vcm_dec3 vss rppd w=5e-6 l=0.5e-6
+xdvcm3 vcm_dec3 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvcm4 vcm vcm_dec4 vss rppd w=5e-6 l=0.5e-6
+xdvcm4 vcm_dec4 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvrp1 vrp vrp_dec1 vss rppd w=5e-6 l=0.5e-6
+xdvrp1 vrp_dec1 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvrp2 vrp vrp_dec2 vss rppd w=5e-6 l=0.5e-6
+xdvrp2 vrp_dec2 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvrp3 vrp vrp_dec3 vss rppd w=5e-6 l=0.5e-6
+xdvrp3 vrp_dec3 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvrp4 vrp vrp_dec4 vss rppd w=5e-6 l=0.5e-6
+xdvrp4 vrp_dec4 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvrn1 vrn vrn_dec1 vss rppd w=5e-6 l=0.5e-6
+xdvrn1 vrn_dec1 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvrn2 vrn vrn_dec2 vss rppd w=5e-6 l=0.5e-6
+xdvrn2 vrn_dec2 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvrn3 vrn vrn_dec3 vss rppd w=5e-6 l=0.5e-6
+xdvrn3 vrn_dec3 vss cap_cmim w=40.8e-6 l=40.8e-6
+xrvrn4 vrn vrn_dec4 vss rppd w=5e-6 l=0.5e-6
+xdvrn4 vrn_dec4 vss cap_cmim w=40.8e-6 l=40.8e-6
 xladder vrp vrn pd vthp vthn vdd vss ladder
 xbias pd vbn vbp vbcn vbcp vdd vss bias
 
