@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan by hand. A second reading of the plan added cases 12 to 15. Each row gives the failing case found for the plan, its severity, the fix, and the bench or test in this repository that covers it. A bench named here runs in ``signoff run signoff/addicyc.toml`` at every corner unless the row says otherwise. Figures are in the README's results table and in doc/design_notes.md.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan by hand. A second reading of the plan added cases 12 to 15. Each row gives the failing case found for the plan, its severity, the fix, and the bench or test in this repository that covers it. A bench named here runs in ``signoff run signoff/addicyc.toml`` at every corner unless the row says otherwise. Figures are in the results table of the README and in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 10
      - CI time rested on an unmeasured 6 minutes a corner.
      - medium
-     - Four corners. The convert deck's run time is recorded in doc/design_notes.md.
+     - Four corners. The convert deck's run time is recorded in the design notes.
      - The CPU time of each bench in the signoff logs of every CI run.
    * - 11
      - Test inputs at k + 0.5 LSB sat 122 uV from the next code edge.
