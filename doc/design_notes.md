@@ -2,6 +2,10 @@
 
 These notes keep each design failure met while building Addicyc, with its cause and fix, and the recorded attempts on any limit still missed. Figures name the bench and the view they come from. Every figure here is from the schematic view unless it says otherwise.
 
+## Run time
+
+The convert deck runs 21 us of the whole converter, 922 transistors at first and about 860 now, with the controller co-simulated. At tt it took 39.5 min on one thread while eight other ngspice runs shared the 8 cores. In the CI run the four corners took about 40 min each in parallel, and the whole `signoff run` took 41 min of wall time (the spec check 2450 s). The plan allowed 10 min a corner. Most of the time goes into the kit's digital cells (about two thirds of the devices) and into the truncation tolerance of 1 that the event devices force.
+
 ## Simulation set-up
 
 ### The whole-converter deck ran for hours
@@ -20,7 +24,7 @@ The first decode used three kit flip-flops a stage. The digital cells were 69 % 
 With the tolerance at 1 the settle bench stopped at 2.1003 us and the convert deck once at 1.6003 us, both 0.3 ns into an A1-to-F1 clock edge, with "timestep too small" and no node named. The circuit had many inner nodes of off transistor stacks with no DC path. `rshunt=1e12` (1 TOhm from every node to ground) and a 0.5 ns maximum step each let the same deck run through. rshunt alone did not last: the settle bench at ff_cold then stopped the same way at 4.8503 us. The settle and powerdown decks now run with reltol = 1e-4 as well as rshunt, which costs about a third more time (settle at tt, 3.9 to 5.2 min). The convert deck cannot: at reltol = 1e-4 all four corners ran past 60 min. It keeps the default reltol with rshunt, and its clock and PD now come through 50 Ohm, as a bench source should. rshunt moves a held 150 fF comparator input by less than 5 uV over a conversion and the X node by far less.
 
 ### A reference pin stopped the run at ff_cold
-The convert deck at ff_cold stopped at 3.6003 us with "timestep too small" and named the node vrp_pin. The reference switches open about 0.3 ns after a clock edge, and each 2.5 pF decoupling unit on VRP has only the 55 mOhm inside the kit's capacitor in series, a time constant of 0.14 ps. The comparator bench had met the same failure at vrp with 10 pF there. Each decoupling unit now sits behind about 40 Ohm of rppd, which leaves a 0.1 ns time constant and the 1 pC feedback charge no slower to supply.
+The convert deck at ff_cold stopped at 3.6003 us with "timestep too small" and named the node vrp_pin. The reference switches open about 0.3 ns after a clock edge, and each 2.5 pF decoupling unit on VRP has only the 55 mOhm inside the kit's capacitor in series, a time constant of 0.14 ps. The comparator bench had met the same failure at vrp with 10 pF there. Each decoupling unit now sits behind about 40 Ohm of rppd, which leaves a 0.1 ns time constant and the 1 pC feedback charge no slower to supply. The run at ff_cold then went on to 6.8503 us and stopped the same way, 0.3 ns into a clock edge, with no node named. The convert rows therefore have no figure at ff_cold, and they stay in signoff/pending until the deck runs through there. reltol = 1e-4 would probably carry it (it carried the settle bench at every corner) but takes the deck past an hour a corner, and a 0.5 ns maximum step is the other candidate.
 
 ## Phase driver and decode
 
