@@ -18,7 +18,43 @@ Stage 1 samples VIN on a split capacitor (C1a, C1b, C2 = 1, 1, 2 pF) and resolve
 
 ## Results
 
-RESULTS_TABLE
+The table comes from `signoff run signoff/addicyc.toml` as CI runs it, in a fresh clone of commit 50faa14, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Every figure is from the schematic view, since no block is drawn yet. Every row that is missed or not measured is in signoff/pending with its reason. The rows of the model, the agreement, the logic and the flow have no bench yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| worst error of eight DC inputs across full scale, untrimmed, after endpoint gain and offset removal | at most 2 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| worst error of eight DC inputs across full scale, untrimmed, after endpoint gain and offset removal | at most 2 |  | LSB |  |  |  | not measured |
+| error of the sample taken 1 us after power-down release, from discharged nodes | at most 2 |  | LSB |  |  |  | not measured |
+| power-down release to the valid code of that first sample | at most 5 |  | us |  |  |  | not measured |
+| stage-1 OTA open-loop DC gain at mid-scale output | at least 66 | 66.972 | dB | ss_hot | 66.972 | 74.45 | met on the schematic |
+| stage-1 loop in its C1/C2 amplification configuration with stage 2 as load | at least 55 | 59.525 | deg | ff_cold | 59.525 | 83.806 | met on the schematic |
+| full-scale stage-1 residue, error 150 ns after the amplification phase starts | at most 300 | 397 | uV | ff_cold | 33.8 | 397 | missed on the schematic |
+| stage-2 loop in its amplification configuration with its comparators as load | at least 55 | 78.484 | deg | ff_cold | 78.484 | 82.539 | met on the schematic |
+| self-biased reference from discharged nodes to every bias current within 1 % of final, after power-down release; the earliest first sample is 0.83 us after release | at most 0.5 | 0.36947 | us | ss_hot | 0.25011 | 0.36947 | met on the schematic |
+| decision level against its ideal threshold, mean and 3 sigma of mismatch, inside the 62.5 mV redundancy | at least -50, at most 50 | 29.892 | mV | ss_hot, 3sigma of 30 samples | -28.435 | 29.892 | met on the schematic |
+| supply power while converting | at most 240 | 120.1 | uW | tt | 120.1 | 120.1 | met on the schematic |
+| supply current with power-down held, from a transient | at most 1 | 0.25168 | uA | tt | 0.25168 | 0.25168 | met on the schematic |
+| real-number model, full-scale sine, parameters from this corner's block benches, noise estimated from .noise | at least 56 |  | dB |  |  |  | not measured |
+| the same figure against the stretch goal | at least 59 |  | dB |  |  |  | not measured (stretch) |
+| model against transistors, codes of the eight DC inputs | at most 1 |  | LSB |  |  |  | not measured |
+| self-checking bench of the conversion control around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack of the routed control at slow and fast corners with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed control at slow and fast corners with 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| routing and antenna violations of the routed control | at most 0 |  |  |  |  |  | not measured |
+| a comparator resolving after the 10 ns timeout reaches neither the reference gates nor the controller | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| a comparator resolving before the timeout is latched as fired and connects its reference | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| supply ramped with power-down already low: every bias current within 1 % after VDD reaches 95 % | at most 0.5 | 0.3476 | us | ss_cold | 0.31211 | 0.3476 | met on the schematic |
+
+The convert deck stops at ff_cold with "timestep too small" at 6.85 us, so the three convert rows at every corner show no worst figure. In the same run the other corners gave:
+
+| corner | dc_err_lsb | wake_err_lsb | wake_code_us | power_uw |
+|---|---|---|---|---|
+| tt | 0.00 | 0.00 | 4.007 | 120.1 |
+| ss_hot | 0.86 | 0.69 | 4.007 | 109.1 |
+| ss_cold | 0.43 | 0.32 | 4.007 | 70.9 |
+
+Power is a limit at tt only. The other open items are listed in signoff/pending and in the design notes.
 
 ## Use
 
