@@ -38,7 +38,7 @@ xgapd gap_b g_gap vdd vss sg13g2_inv_1
 
 xtmoi tmo_in gclk vdd vss sg13g2_inv_1
 xrtmo tmo_in tmo_rc vss rppd w=0.5e-6 l=230e-6  ; 120 kOhm
-xctmo tmo_rc vss cap_cmim w=8.16e-6 l=8.16e-6   ; 100 fF, strobe plus 10 ns at tt
+xctmo tmo_rc vss cap_cmim w=8.16e-6 l=8.16e-6   ; 100 fF, done 8.9 ns after the strobe at tt (decode bench)
 xtmoo g_tmo tmo_rc vdd vss sg13g2_inv_1
 xtmod tmo g_tmo vdd vss sg13g2_buf_1
 

@@ -41,3 +41,7 @@ The settle bench drives VIN 245 mV above VCM, so every stage-1 decision is +1 an
 
 ### Residue settling at ff_cold
 After the transmission gates were split into fingers, the settle bench misses the 300 uV limit at ff_cold: A1 is 397 uV from its settled value 150 ns after the edge (A4 319 uV, F1 102 uV). The other corners are far inside (tt 34 uV, ss_hot 69 uV, ss_cold 44 uV). The error is a slow tail, not slewing. During the A1 step the folding nodes of ota1 swing and kick its cascode gate lines, which the bias drives from about 40 kOhm and which recover with a time constant of 60 to 70 ns. ff_cold has the least phase margin (59.5 deg) and the largest kick. Decoupling the gate lines at the OTA would not help at 150 ns, because a smaller kick then recovers more slowly. The fix to try is a lower source impedance for vbcp and vbcn, for example replica branches at twice the current, which costs about 8 uW and must keep bias_startup within 0.5 us. The row stays in signoff/pending with its figure until then. No attempt at this fix has been recorded yet.
+
+## Open clean-up
+
+The convert, settle and powerdown decks each carry the same co-simulation block for adc_ctrl (bridges, d_cosim instance and models). It should move into one included file once it is known that signoff substitutes `$ROOT` inside included files as it does in a deck. That change was not made here because it could not be rerun through every corner in this work.
