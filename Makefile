@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/addicyc.toml
 
-.PHONY: all rtl test convert signoff clean
+.PHONY: all rtl test convert convert-edges clean
 
 all: rtl
 
@@ -18,8 +18,23 @@ test: rtl
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 
+CORNER ?= tt
+
 convert: rtl
-	signoff sim $(CONFIG) convert --corner tt
+	signoff sim $(CONFIG) convert --corner $(CORNER)
+
+# SECOND INPUT SET
+# The convert deck with its inputs section replaced by tests/cases/convert_edges.sp.
+EDGES_DECK := build/benches/convert_edges.sp
+
+$(EDGES_DECK): benches/convert.sp tests/cases/convert_edges.sp
+	mkdir -p $(dir $@)
+	awk 'FNR == NR { inputs = inputs $$0 "\n"; next } \
+	     /^\* INPUTS/ { printf "%s", inputs; skip = 1; next } \
+	     /^\* SUPPLY/ { skip = 0 } !skip' tests/cases/convert_edges.sp benches/convert.sp > $@
+
+convert-edges: rtl $(EDGES_DECK)
+	signoff sim -D convert_deck=$(EDGES_DECK) $(CONFIG) convert --corner $(CORNER) --out build/signoff/convert_edges_$(CORNER)
 
 clean:
 	rm -rf build

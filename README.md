@@ -65,6 +65,8 @@ Two commands, from the project's root:
 | `make convert` | runs the whole converter at the typical corner on its default inputs (wake-up sample and eight DC inputs) and prints its figures |
 | `make test` | builds the controller, runs the Python tests and `signoff run signoff/addicyc.toml`; this is what CI runs |
 
+`make convert CORNER=ff_cold` runs the converter at another corner, and `make convert-edges CORNER=...` runs it on a second set of DC inputs (tests/cases/convert_edges.sp) beside both stage-1 thresholds and next to both rails. Neither runs in CI. Their results are recorded in the design notes.
+
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog (libvvp), Icarus Verilog 13, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
 
 ## Files
@@ -75,6 +77,6 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | rtl/adc_ctrl.sv | the controller: phase sequence, decision capture and correction |
 | benches/ | ngspice decks, one a bench |
 | addicyc/ | the error budget (`python3 -m addicyc.budget`) and the convert measurement |
-| tests/ | pytest tests of the Python code |
+| tests/ | pytest tests of the Python code, and the second set of convert inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | doc/ | design notes and the design review table |
