@@ -13,6 +13,7 @@
 
 * INPUTS
 * Wake-up code 700, then codes 2 to 1021 at their centres VRN + (k + 0.25) LSB.
+* make convert-edges replaces this section with a second set of inputs.
 .param lsb = {0.5/1024}
 .param vk0 = {0.3 + 700.25*lsb}
 .param vk1 = {0.3 + 2.25*lsb}
@@ -45,7 +46,15 @@ vvin vin 0 pwl(0 {vk0}
 rvin vin vin_pin 1k
 
 * CONTROL PINS
-vclk clk_source 0 pulse(0 {vdd} {t0} 1n 1n {0.5*tper-1n} {tper})
+* A straight 1 ns edge with a corner every 0.1 ns. Each corner is a breakpoint,
+* so no time step spans the clock input's switching. A failed 0.4 ns step
+* there left the kit's transistors at a diverged iterate, from which every
+* shorter retry failed too.
+vclk clk_source 0 pwl(0 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd}
++ 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1n {vdd} {0.5*tper} {vdd}
++ {0.5*tper+0.1n} {0.9*vdd} {0.5*tper+0.2n} {0.8*vdd} {0.5*tper+0.3n} {0.7*vdd} {0.5*tper+0.4n} {0.6*vdd}
++ {0.5*tper+0.5n} {0.5*vdd} {0.5*tper+0.6n} {0.4*vdd} {0.5*tper+0.7n} {0.3*vdd} {0.5*tper+0.8n} {0.2*vdd}
++ {0.5*tper+0.9n} {0.1*vdd} {0.5*tper+1n} 0 {tper} 0) r=0 td={t0}
 rclk clk_source clk 50
 vpd pd_source 0 pwl(0 {vdd} {trel-1n} {vdd} {trel} 0)
 rpd pd_source pd 50
@@ -84,10 +93,10 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 
 * The event devices cut the truncation tolerance to 1 for the whole circuit.
 * Keep it there: at 3 and 7 closed latches were seen to flip in one step.
-* rshunt gives the floating inner nodes of off stacks a path to ground,
-* without which the step collapsed at a clock edge. 1 TOhm moves a held
-* 150 fF node by less than 5 uV in a conversion. reltol = 1e-4, which the
-* shorter decks use, takes this deck past an hour a corner.
+* rshunt gives the floating inner nodes of off stacks a path to ground.
+* 1 TOhm moves a held 150 fF node by less than 5 uV in a conversion.
+* reltol = 1e-4, which the shorter decks use, takes this deck past an hour
+* a corner.
 .option method=gear rshunt=1e12
 .csparam tstop = {tstop}
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan by hand. A second reading of the plan added cases 12 to 15. Each row gives the failing case found for the plan, its severity, the fix, and the bench or test in this repository that covers it. A bench named here runs in ``signoff run signoff/addicyc.toml`` at every corner unless the row says otherwise. Figures are in the results table of the README and in the design notes.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan by hand. A second reading of the plan added cases 12 to 15. The first whole converter was then reviewed from its own benches and waveforms (cases 16 to 20), and the work that follows it was reviewed against the built converter (cases 21 to 25). Each row gives the failing case found for the plan, its severity, the fix, and the bench or test in this repository that covers it. A bench named here runs in ``signoff run signoff/addicyc.toml`` at every corner unless the row says otherwise. Figures are in the results table of the README and in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,53 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - medium
      - The start-up aid acts whenever PD is low and the bias current is absent, not at a release edge.
      - startup prints ``ramp_settle_us`` for a 10 us supply ramp with PD low, held by the project row bias_ramp_startup.
+   * - 16
+     - An underdamped mode in the light configurations. At ff_cold OUT1 rings at 53 MHz with Q about 4.3 in A1, while the ota1 bench, which loads the OTA only as in A4 at mid-scale, reports 59.5 degrees.
+     - high
+     - Not fixed yet. The OTA's margin is to be read in every configuration it sees, with the real blocks as load and every 0 dB crossing, and the mode fixed to 60 degrees.
+     - Comes with the corners-and-layout work. Today ota1 prints ``pm_deg`` (A4) and ``pm_fb_deg`` (feedback) at every corner.
+   * - 17
+     - Hold droop counted as settling error. Gate tunnelling through the closed switches on X droops OUT1 by 0.37 mV/us at ff_cold, which carries 310 uV of the 397 uV that settle reports.
+     - medium
+     - Not fixed yet. settle is to print the droop of each phase and take its error against a line fitted to the late part of the stretched phase.
+     - Comes with the corners-and-layout work. residue_settling stays in signoff/pending with its figure.
+   * - 18
+     - ota1 loses its gain at the residue rails at ss_hot (45.5 dB at 0.80 V output).
+     - high
+     - Not fixed yet. The output stacks are to be re-biased for at least 60 dB at 0.30 and 0.80 V.
+     - ota1 prints ``gain_lo_db`` and ``gain_hi_db`` at every corner. The fix comes with the corners-and-layout work.
+   * - 19
+     - The convert deck ran through only on the inputs it was tuned with. With other DC inputs it stopped with "timestep too small" 0.3 ns into a clock edge, at tt as at ff_cold.
+     - high
+     - Partly fixed. Every collapse came 0.3 ns into a bench clock edge, where a failed 0.4 ns step left the kit's transistors at an iterate from which no shorter retry converged. The bench clock now has a breakpoint every 0.1 ns along each edge. The same failure remains possible across the circuit's own switching events, and ss_cold now stops at the end of a gap (design notes, "The step collapsed 0.3 ns into a clock edge").
+     - ``make convert-edges`` runs the deck on a second input set (codes beside both stage-1 thresholds and next to both rails). Its runs at tt and ff_cold are recorded in the design notes. convert runs at every corner in CI, and ss_cold is listed in signoff/pending.
+   * - 20
+     - The whole converter costs 40 minutes a corner on one thread, and a second whole-converter bench would double it.
+     - high
+     - Not fixed yet. The analog-side logic is to be rewritten as compact gates, each lever checked against a tight reference run.
+     - The CPU time of each bench in the signoff logs of every CI run, and the run-time table of the design notes.
+   * - 21
+     - CI counts more whole-converter runs than planned, and the drawn core makes each dearer.
+     - high
+     - Not fixed yet. A budget for the whole of CI of 200 CPU minutes and 30 minutes of wall time on 8 cores.
+     - Comes with the corners-and-layout work, measured by ``.ci/run`` with the drawn core in place.
+   * - 22
+     - The stability exit test cannot see the ring. ``cross=1`` reads only the first 0 dB crossing.
+     - high
+     - Not fixed yet. Every crossing and the loop-gain peak beyond the first, a loop probe that breaks vbcn, and the ring's Q from the transient.
+     - Comes with the corners-and-layout work, in the ota1, ota2 and settle benches.
+   * - 23
+     - The model needs parameters that its own bench never makes (the fixed shift, the droop and the slew rate).
+     - high
+     - Not fixed yet. The model bench runs its own stage-1 transient and a DC run of the ladder.
+     - Comes with the model. model and agreement are listed in signoff/pending.
+   * - 24
+     - Two planted faults could not be caught as written.
+     - medium
+     - Not fixed yet. A layout fault that LVS sees, and a model fault sized by estimate first.
+     - Comes with the layout and the model. The faults are listed in signoff/pending.
+   * - 25
+     - Drawing ota1 breaks the start-up bench, which probes a device inside ota1.
+     - medium
+     - Not fixed yet. Device probes inside cells to be drawn are to become net-level quantities before the layout keys go in.
+     - Comes with the layout work. startup runs on the schematic at every corner today.

@@ -24,7 +24,41 @@ The first decode used three kit flip-flops a stage. The digital cells were 69 % 
 With the tolerance at 1 the settle bench stopped at 2.1003 us and the convert deck once at 1.6003 us, both 0.3 ns into an A1-to-F1 clock edge, with "timestep too small" and no node named. The circuit had many inner nodes of off transistor stacks with no DC path. `rshunt=1e12` (1 TOhm from every node to ground) and a 0.5 ns maximum step each let the same deck run through. rshunt alone did not last: the settle bench at ff_cold then stopped the same way at 4.8503 us. The settle and powerdown decks now run with reltol = 1e-4 as well as rshunt, which costs about a third more time (settle at tt, 3.9 to 5.2 min). The convert deck cannot: at reltol = 1e-4 all four corners ran past 60 min. It keeps the default reltol with rshunt, and its clock and PD now come through 50 Ohm, as a bench source should. rshunt moves a held 150 fF comparator input by less than 5 uV over a conversion and the X node by far less.
 
 ### A reference pin stopped the run at ff_cold
-The convert deck at ff_cold stopped at 3.6003 us with "timestep too small" and named the node vrp_pin. The reference switches open about 0.3 ns after a clock edge, and each 2.5 pF decoupling unit on VRP has only the 55 mOhm inside the kit's capacitor in series, a time constant of 0.14 ps. The comparator bench had met the same failure at vrp with 10 pF there. Each decoupling unit now sits behind about 40 Ohm of rppd, which leaves a 0.1 ns time constant and the 1 pC feedback charge no slower to supply. The run at ff_cold then went on to 6.8503 us and stopped the same way, 0.3 ns into a clock edge, with no node named. The convert rows therefore have no figure at ff_cold, and they stay in signoff/pending until the deck runs through there. reltol = 1e-4 would probably carry it (it carried the settle bench at every corner) but takes the deck past an hour a corner, and a 0.5 ns maximum step is the other candidate.
+The convert deck at ff_cold stopped at 3.6003 us with "timestep too small" and named the node vrp_pin. The reference switches open about 0.3 ns after a clock edge, and each 2.5 pF decoupling unit on VRP has only the 55 mOhm inside the kit's capacitor in series, a time constant of 0.14 ps. The comparator bench had met the same failure at vrp with 10 pF there. Each decoupling unit now sits behind about 40 Ohm of rppd, which leaves a 0.1 ns time constant and the 1 pC feedback charge no slower to supply. The run at ff_cold then went on to 6.8503 us and stopped the same way, 0.3 ns into a clock edge, with no node named. The next note gives the cause.
+
+### The step collapsed 0.3 ns into a clock edge
+Every collapse on record in the convert and settle decks came 0.3 ns after the start of a bench clock edge: settle at 2.1003 us and convert at 1.6003 and 3.6003 us in earlier runs, convert at 13.267 us at tt on the review's own inputs, at 6.8503 us at ff_cold on the usual inputs, and, with a second set of inputs (below), at 17.6003 us at tt and 8.18363 us at ff_cold. ngspice restarts its step at the corner where the clock source's edge begins, takes 0.1 ns and then 0.2 ns, and tries 0.4 ns next. That step spans the switching of the clock input, the clock gate and everything they drive, and its Newton solve fails. The step at the abort was 6.25e-21 s, an eighth of the minimum step, so every shorter retry failed to converge as well. Truncation error played no part. A retry of 50 ps from the last accepted point, where nothing has switched yet, should converge at once, and in a run with another first step (tstop 6.851 us) the same edge went through, with a 56 ps step after 6.8503 us.
+
+The retries fail because of how the kit's transistors are simulated. They are PSP 103 compiled from Verilog-A and loaded through OSDI. In ngspice's OSDI interface, as we read its source, a device is evaluated at the previous Newton iterate, with no predictor, and dctran does not restore that iterate after a failed solve. PSP 103 has no voltage limiting. We therefore take it that every retry starts from the diverged iterate of the failed 0.4 ns solve, not from the last accepted solution. We have not seen that iterate, because ngspice prints nothing of a failed solve. The settings we tried did not remove the failure:
+
+| attempt | corner, inputs | result |
+|---|---|---|
+| itl4 = 100 | ff_cold, usual | same stop at 6.8503 us after exactly the same 18128 time points |
+| KLU with gear | ff_cold, second | stop at 6.8503 us |
+| trap with KLU | ff_cold, second | stop at 6.6003 us, node vrn_pin named |
+| trap with KLU | tt, second | stop at 16.6003 us |
+| induced gate noise off (swign = 0 in a private copy of the kit's model cards, not kept) | ff_cold, both | stops at 6.26697 and 6.6003 us (vrp_pin) |
+
+The last attempt tested whether the noise node of PSP 103, whose conductance jumps to 1e40 S when a device is driven into accumulation, turned a diverged iterate into one that cannot recover. It moved the stops but did not remove them.
+
+The bench clock is now a piecewise-linear source with a corner every 0.1 ns along each 1 ns edge. The waveform is the same straight 1 ns edge, but each corner is a breakpoint, where ngspice cuts its step to a tenth of the segment, so no step crosses the clock input's switching in more than 0.1 ns. With it the deck runs through at tt and ff_cold on both sets of inputs and at ss_hot on the usual set (tables below).
+
+The same failure then appeared at ss_cold, away from the clock edge. The run stopped at 13.9421 us, 8.8 ns after a rising edge, with the same abort step. After the decisions the step had grown to 1.8 ns, and the next step spanned the end of the gap (about 9.2 ns after the edge at ss_cold in a separate run of the gap's RC and inverters), where every switch of the next phase closes at once. With the plain 1 ns pulse the same corner had run through. The clock breakpoints remove only the failures at the clock's own edges. Any large step across one of the circuit's own switching events can still end the run, and the deck runs through a corner only by luck of its step history. The cure must make those events cheaper to cross (fewer gates switching together, as the logic rework plans) or keep the step short across them. ss_cold stays without convert figures in signoff/pending until then.
+
+### Two sets of DC inputs
+`make convert-edges` runs the convert deck with its inputs section replaced by tests/cases/convert_edges.sp. The second set has the wake-up sample at code 385, then codes 1, 383, 384, 511, 639, 640, 1000 and 1022, beside both stage-1 thresholds and next to both rails. A change to the simulator settings or to the circuit is kept only when both sets run through at tt and ff_cold. The runs for the clock breakpoints, each through `signoff sim` on the schematic while eight other ngspice runs shared the 8 cores:
+
+| corner | inputs | dc_err_lsb | wake_err_lsb | wake_code_us | codes | CPU time |
+|---|---|---|---|---|---|---|
+| tt | second | 0 | 0 | 4.0069 | 386, 2, 384, 385, 512, 640, 641, 1001, 1023 | 53 min |
+| ss_hot | usual | 0.86 | 0.69 | 4.0071 | 701, 3, 148, 294, 439, 585, 730, 876, 1021 | |
+| ss_cold | usual | stop at 13.9421 us | | | | |
+| ff_cold | usual | 1 | 0 | 4.0068 | 702, 4, 149, 294, 440, 586, 731, 877, 1023 | 60 min |
+| ff_cold | second | 0.98 | 0.38 | 4.0068 | 387, 3, 385, 386, 513, 640, 642, 1002, 1023 | 60 min |
+
+The usual set at every corner comes again from the CI run in the README.
+
+Without the breakpoints the second set stopped at 17.6003 us at tt and at 8.18363 us at ff_cold. At ff_cold every code reads two high, the fixed residue shift of about 1.75 LSB there, so the input at code 1022 reaches the top code 1023 and clips. It still converts within 1 LSB after the endpoint fit, but the top of the range has no margin left at ff_cold. The model must carry that shift (design review, case 14).
 
 ## Phase driver and decode
 
@@ -40,7 +74,7 @@ With 120 kOhm and 130 fF the timeout came 12.8 ns after the strobe at tt. The ca
 The settle bench drives VIN 245 mV above VCM, so every stage-1 decision is +1 and the ideal A4 residue is 16 (VIN - VCM) - 15 Vref = 170 mV. With single-finger 10 um transmission gates on the top plates, A4 ended 17.4 mV high, which is 2.2 LSB at the input. Each amplification after A1 added about 2.1 mV, A1 only 0.3 mV. The kit's model gives a single wide finger too little conduction and too much channel charge, so the transmission gates are now split into fingers of at most 2.5 um. A4 then ends 9.3 mV high, 1.2 LSB at the input (settle at tt, ``shift_lsb``), which is about the 1 LSB that the redundancy budget allows for all fixed shifts together. We also tried PMOS 1.5 times wider than NMOS on the top-plate switches, to balance their channel charge at VCM. The shift grew to 1.8 LSB, so that change was not kept.
 
 ### Residue settling at ff_cold
-After the transmission gates were split into fingers, the settle bench misses the 300 uV limit at ff_cold: A1 is 397 uV from its settled value 150 ns after the edge (A4 319 uV, F1 102 uV). The other corners are far inside (tt 34 uV, ss_hot 69 uV, ss_cold 44 uV). The error is a slow tail, not slewing. During the A1 step the folding nodes of ota1 swing and kick its cascode gate lines, which the bias drives from about 40 kOhm and which recover with a time constant of 60 to 70 ns. ff_cold has the least phase margin (59.5 deg) and the largest kick. Decoupling the gate lines at the OTA would not help at 150 ns, because a smaller kick then recovers more slowly. The fix to try is a lower source impedance for vbcp and vbcn, for example replica branches at twice the current, which costs about 8 uW and must keep bias_startup within 0.5 us. The row stays in signoff/pending with its figure until then. No attempt at this fix has been recorded yet.
+After the transmission gates were split into fingers, the settle bench misses the 300 uV limit at ff_cold: A1 is 397 uV from its settled value 150 ns after the edge (A4 319 uV, F1 102 uV). The other corners are far inside (tt 34 uV, ss_hot 69 uV, ss_cold 44 uV). We first took the error for a slow tail from ota1's cascode gate lines. The review of the first whole converter plotted the same waveforms and does not support that reading, since the gate lines are within 30 uV of final by 300 ns. By its reading about 310 uV of the 397 uV is hold droop. Gate tunnelling through the thin-oxide NMOS of the closed switches on X leaks about 0.67 nA at ff_cold, OUT1 droops 0.37 mV/us, and the bench compares with the end of a 1 us stretched phase. Another 87 uV is left by a ring of Q about 4.3 in A1. The bench must take its error against a leak-free value and the OTA's mode must be fixed (design review, cases 16 and 17). No attempt on this row has been recorded yet, and it stays in signoff/pending with its figure.
 
 ## Open clean-up
 
