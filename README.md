@@ -18,7 +18,7 @@ Stage 1 samples VIN on a split capacitor (C1a, C1b, C2 = 1, 1, 2 pF) and resolve
 
 ## Results
 
-The table comes from `signoff run signoff/addicyc.toml` as CI runs it, in a fresh clone of commit 50faa14, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Every figure is from the schematic view, since no block is drawn yet. Every row that is missed or not measured is in signoff/pending with its reason. The rows of the model, the agreement, the logic and the flow have no bench yet.
+The table comes from `signoff run signoff/addicyc.toml` as CI runs it, in a fresh clone of commit 9195229, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). Every figure is from the schematic view, since no block is drawn yet. Every row that is missed or not measured is in signoff/pending with its reason. The rows of the model, the agreement, the logic and the flow have no bench yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ The table comes from `signoff run signoff/addicyc.toml` as CI runs it, in a fres
 | stage-2 loop in its amplification configuration with its comparators as load | at least 55 | 78.484 | deg | ff_cold | 78.484 | 82.539 | met on the schematic |
 | self-biased reference from discharged nodes to every bias current within 1 % of final, after power-down release; the earliest first sample is 0.83 us after release | at most 0.5 | 0.36947 | us | ss_hot | 0.25011 | 0.36947 | met on the schematic |
 | decision level against its ideal threshold, mean and 3 sigma of mismatch, inside the 62.5 mV redundancy | at least -50, at most 50 | 29.892 | mV | ss_hot, 3sigma of 30 samples | -28.435 | 29.892 | met on the schematic |
-| supply power while converting | at most 240 | 120.1 | uW | tt | 120.1 | 120.1 | met on the schematic |
+| supply power while converting | at most 240 | 120.11 | uW | tt | 120.11 | 120.11 | met on the schematic |
 | supply current with power-down held, from a transient | at most 1 | 0.25168 | uA | tt | 0.25168 | 0.25168 | met on the schematic |
 | real-number model, full-scale sine, parameters from this corner's block benches, noise estimated from .noise | at least 56 |  | dB |  |  |  | not measured |
 | the same figure against the stretch goal | at least 59 |  | dB |  |  |  | not measured (stretch) |
@@ -46,15 +46,15 @@ The table comes from `signoff run signoff/addicyc.toml` as CI runs it, in a fres
 | a comparator resolving before the timeout is latched as fired and connects its reference | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | supply ramped with power-down already low: every bias current within 1 % after VDD reaches 95 % | at most 0.5 | 0.3476 | us | ss_cold | 0.31211 | 0.3476 | met on the schematic |
 
-The convert deck stops at ff_cold with "timestep too small" at 6.85 us, so the three convert rows at every corner show no worst figure. In the same run the other corners gave:
+The convert deck stops at ss_cold with "timestep too small" at 13.9421 us, so the three convert rows at every corner show no worst figure. In the same run the other corners gave:
 
 | corner | dc_err_lsb | wake_err_lsb | wake_code_us | power_uw |
 |---|---|---|---|---|
 | tt | 0.00 | 0.00 | 4.007 | 120.1 |
 | ss_hot | 0.86 | 0.69 | 4.007 | 109.1 |
-| ss_cold | 0.43 | 0.32 | 4.007 | 70.9 |
+| ff_cold | 1.00 | 0.00 | 4.007 | 126.6 |
 
-Power is a limit at tt only. The other open items are listed in signoff/pending and in the design notes.
+Power is a limit at tt only. The design notes give the cause of the stops and the runs on a second set of DC inputs. The other open items are listed in signoff/pending and in the design notes.
 
 ## Use
 

@@ -4,7 +4,27 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 ## Run time
 
-The convert deck runs 21 us of the whole converter, 922 transistors at first and about 860 now, with the controller co-simulated. At tt it took 39.5 min on one thread while eight other ngspice runs shared the 8 cores. In the CI run the four corners took about 40 min each in parallel, and the whole `signoff run` took 41 min of wall time (the spec check 2450 s). The plan allowed 10 min a corner. Most of the time goes into the kit's digital cells (about two thirds of the devices) and into the truncation tolerance of 1 that the event devices force.
+The convert deck runs 21 us of the whole converter, 922 transistors at first and about 860 now, with the controller co-simulated. At tt it took 39.5 min on one thread while eight other ngspice runs shared the 8 cores. The plan allows 12 min a corner.
+
+The last CI run (fresh clone of commit 9195229, `.ci/run` with an empty HOME) took 72.8 min of wall time and 305 CPU minutes, and its spec check 4351 s. For most of it between two and five ngspice runs of the convert experiments shared the 8 cores, so these times are high. The times below are wall times of each run, from the start of its deck to the end of its log:
+
+| bench | runs | minutes a run |
+|---|---|---|
+| convert | 4 | tt 64.9, ss_hot 62.2, ff_cold 72.5, ss_cold 45.9 (stopped at 13.9421 us) |
+| settle | 4 | 16.2 to 18.6 |
+| comparator | 120 | 0.3 to 1.0, mean 0.6 |
+| powerdown | 1 | 2.5 |
+| decode | 4 | 0.9 to 1.0 |
+| startup, ota1, ota2 | 12 | at most 0.5 |
+
+Most of the convert deck's time goes into the kit's digital cells (about two thirds of the devices) and into the truncation tolerance of 1 that the event devices force.
+
+The clock breakpoints (below) were measured with `.option acct` at tt on the usual inputs, each run directly in ngspice while about nine other runs shared the 8 cores. The codes were identical and power moved from 120.101 to 120.110 uW.
+
+| convert at tt | accepted time points | rejected | Newton iterations | analysis time |
+|---|---|---|---|---|
+| 1 ns pulse clock | 52466 | 22071 | 332049 | 3925 s |
+| clock with a breakpoint every 0.1 ns of each edge | 59257 | 19563 | 319503 | 3727 s |
 
 ## Simulation set-up
 
