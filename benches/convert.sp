@@ -47,9 +47,8 @@ rvin vin vin_pin 1k
 
 * CONTROL PINS
 * A straight 1 ns edge with a corner every 0.1 ns. Each corner is a breakpoint,
-* so no time step spans the clock input's switching. A failed 0.4 ns step
-* there left the kit's transistors at a diverged iterate, from which every
-* shorter retry failed too.
+* so no time step spans the clock input's switching, because no shorter retry
+* ever recovered from a failed 0.4 ns step there.
 vclk clk_source 0 pwl(0 0 0.1n {0.1*vdd} 0.2n {0.2*vdd} 0.3n {0.3*vdd} 0.4n {0.4*vdd} 0.5n {0.5*vdd}
 + 0.6n {0.6*vdd} 0.7n {0.7*vdd} 0.8n {0.8*vdd} 0.9n {0.9*vdd} 1n {vdd} {0.5*tper} {vdd}
 + {0.5*tper+0.1n} {0.9*vdd} {0.5*tper+0.2n} {0.8*vdd} {0.5*tper+0.3n} {0.7*vdd} {0.5*tper+0.4n} {0.6*vdd}
