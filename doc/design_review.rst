@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan by hand. A second reading of the plan added cases 12 to 15. The first whole converter was then reviewed from its own benches and waveforms (cases 16 to 20), and the work that follows it was reviewed against the built converter (cases 21 to 25). Each row gives the failing case found for the plan, its severity, the fix, and the bench or test in this repository that covers it. A bench named here runs in ``signoff run signoff/addicyc.toml`` at every corner unless the row says otherwise. Figures are in the results table of the README and in the design notes.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan by hand. A second reading of the plan added cases 12 to 15. The first whole converter was then reviewed from its own benches and waveforms (cases 16 to 20), and the work that follows it was reviewed against the built converter (cases 21 to 25). Each row gives the failing case found, its severity, the fix, and the bench or test in this repository that covers it. A bench named here runs in ``signoff run signoff/addicyc.toml`` at every corner unless the row says otherwise. Figures are in the results table of the README and in the design notes.
 
 .. list-table::
    :header-rows: 1
