@@ -65,6 +65,8 @@ The bench clock is now a piecewise-linear source with a corner every 0.1 ns alon
 
 The same failure then appeared at ss_cold, away from the clock edge. The run stopped at 13.9421 us, 8.8 ns after a rising edge, with the same abort step. After the decisions the step had grown to 1.8 ns, and the next step spanned the end of the gap (about 9.2 ns after the edge at ss_cold in a separate run of the gap's RC and inverters), where every switch of the next phase closes at once. With the plain 1 ns pulse the same corner had run through. The clock breakpoints remove only the failures at the clock's own edges. Any large step across one of the circuit's own switching events can still end the run, and the deck runs through a corner only by luck of its step history. The cure must make those events cheaper to cross (fewer gates switching together, as the logic rework plans) or keep the step short across them. ss_cold stays without convert figures in signoff/pending until then.
 
+Three attempts at ss_cold on the usual inputs ran during the last part of the CI run, each with the clock breakpoints and one more setting, while the CI run and the other attempts shared the cores. With a maximum step of 1 ns in place of 5 ns the deck ran through (codes 701, 2, 147, 293, 438, 585, 730, 876, 1021, dc_err_lsb 1, wake_err_lsb 1, wake_code_us 4.0071, 70.9 uW, 59 min of CPU). With 0.5 ns it ran through too, with the same codes, in 65 min of CPU. With reltol = 1e-4 the run had not ended after 72 min of CPU, when this work stopped, and it has no result. The 1 ns maximum step is not in the deck yet. It must first run through at tt and ff_cold on both sets of inputs, and its cost counts against the 12 minutes a corner.
+
 ### Two sets of DC inputs
 `make convert-edges` runs the convert deck with its inputs section replaced by tests/cases/convert_edges.sp. The second set has the wake-up sample at code 385, then codes 1, 383, 384, 511, 639, 640, 1000 and 1022, beside both stage-1 thresholds and next to both rails. A change to the simulator settings or to the circuit is kept only when both sets run through at tt and ff_cold. The runs for the clock breakpoints, each through `signoff sim` on the schematic while eight other ngspice runs shared the 8 cores:
 
