@@ -6,7 +6,7 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 The convert deck runs 21 us of the whole converter, 922 transistors at first and about 860 now, with the controller co-simulated. At tt it took 39.5 min on one thread while eight other ngspice runs shared the 8 cores. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit 9195229, `.ci/run` with an empty HOME) took 72.8 min of wall time and 305 CPU minutes, and its spec check 4351 s. For most of it between two and five ngspice runs of the convert experiments shared the 8 cores, so these times are high. The times below are wall times of each run, from the start of its deck to the end of its log:
+The last CI run (fresh clone of commit 9195229, `.ci/run` with an empty HOME) took 72.8 min of wall time and 305 CPU minutes, and its spec check 4351 s. For most of it between two and five ngspice runs of the convert experiments shared the 8 cores, so these times are high. Even so the run is over CI's budget of 200 CPU minutes and 30 minutes of wall time, as the run of 9cb060f was (304 CPU minutes), and the convert deck is the cause. The times below are wall times of each run, from the start of its deck to the end of its log:
 
 | bench | runs | minutes a run |
 |---|---|---|
