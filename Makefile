@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/addicyc.toml
 
-.PHONY: all rtl test convert convert-edges clean
+.PHONY: all rtl test convert convert-edges results clean
 
 all: rtl
 
@@ -35,6 +35,20 @@ $(EDGES_DECK): benches/convert.sp tests/cases/convert_edges.sp
 
 convert-edges: rtl $(EDGES_DECK)
 	signoff sim -D convert_deck=$(EDGES_DECK) $(CONFIG) convert --corner $(CORNER) --out build/signoff/convert_edges_$(CORNER)
+
+# README RESULTS
+# The results table in README.md is generated. signoff writes it as
+# spec/table.md of its last run, and this copies it between the markers.
+RESULTS ?= build/signoff/addicyc/spec/table.md
+
+results: $(RESULTS)
+	grep -q '^<!-- results begin' README.md && grep -q '^<!-- results end' README.md
+	mkdir -p build
+	awk 'FNR == NR { table = table $$0 "\n"; next } \
+	     /^<!-- results end/ { skip = 0 } \
+	     !skip { print } \
+	     /^<!-- results begin/ { printf "%s", table; skip = 1 }' $(RESULTS) README.md > build/README.md
+	mv build/README.md README.md
 
 clean:
 	rm -rf build

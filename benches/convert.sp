@@ -96,12 +96,15 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 * 1 TOhm moves a held 150 fF node by less than 5 uV in a conversion.
 * reltol = 1e-4, which the shorter decks use, takes this deck past an hour
 * a corner.
+* The step is held to 1 ns. Longer steps across the end of a phase gap,
+* where every switch of the next phase closes at once, were seen to end
+* in "timestep too small" at ss_cold.
 .option method=gear rshunt=1e12
 .csparam tstop = {tstop}
 
 .control
 save vdd pd vin vrp vrn vcm dvalid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 vvdd#branch vvrp#branch vvrn#branch vvcm#branch
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 1n uic
 let p_supply = -(v(vdd)*i(vvdd) + v(vrp)*i(vvrp) + v(vrn)*i(vvrn) + v(vcm)*i(vvcm))
 set wr_singlescale
 set wr_vecnames

@@ -105,8 +105,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 19
      - The convert deck ran through only on the inputs it was tuned with. With other DC inputs it stopped with "timestep too small" 0.3 ns into a clock edge, at tt as at ff_cold.
      - high
-     - Partly fixed. Every collapse came 0.3 ns into a bench clock edge, where a failed 0.4 ns step left the kit's transistors at an iterate from which no shorter retry converged. The bench clock now has a breakpoint every 0.1 ns along each edge. The same failure remains possible across the circuit's own switching events, and ss_cold now stops at the end of a gap (design notes, "The step collapsed 0.3 ns into a clock edge").
-     - ``make convert-edges`` runs the deck on a second input set (codes beside both stage-1 thresholds and next to both rails). Its runs at tt and ff_cold are recorded in the design notes. convert runs at every corner in CI, and ss_cold is listed in signoff/pending.
+     - Fixed in the deck. Every collapse came 0.3 ns into a bench clock edge, where a failed 0.4 ns step left the kit's transistors at an iterate from which no shorter retry converged. The bench clock now has a breakpoint every 0.1 ns along each edge. The same failure then stopped ss_cold at the end of a gap, where the next phase's switches close, so the deck also holds its step to 1 ns (design notes, "The step collapsed 0.3 ns into a clock edge").
+     - convert at every corner in CI. ``make convert-edges`` runs the deck on a second input set (codes beside both stage-1 thresholds and next to both rails), outside CI. Its runs at all four corners are recorded in the design notes.
    * - 20
      - The whole converter costs 40 minutes a corner on one thread, and a second whole-converter bench would double it.
      - high

@@ -19,12 +19,13 @@ The last CI run (fresh clone of commit 9195229, `.ci/run` with an empty HOME) to
 
 Most of the convert deck's time goes into the kit's digital cells (about two thirds of the devices) and into the truncation tolerance of 1 that the event devices force.
 
-The clock breakpoints (below) were measured with `.option acct` at tt on the usual inputs, each run directly in ngspice while about nine other runs shared the 8 cores. The codes were identical and power moved from 120.101 to 120.110 uW.
+The clock breakpoints and the 1 ns maximum step (below) were measured with `.option acct` at tt on the usual inputs, each run directly in ngspice. About nine other runs shared the 8 cores during the first two runs and six to one during the third, so the analysis times compare poorly and the Newton iterations are the better measure. The codes were identical in all three, and power moved from 120.101 to 120.110 uW with the breakpoints. The 1 ns step adds 6 % of Newton iterations.
 
 | convert at tt | accepted time points | rejected | Newton iterations | analysis time |
 |---|---|---|---|---|
 | 1 ns pulse clock | 52466 | 22071 | 332049 | 3925 s |
 | clock with a breakpoint every 0.1 ns of each edge | 59257 | 19563 | 319503 | 3727 s |
+| the same clock with the step held to 1 ns | 71199 | 18433 | 339611 | 3304 s |
 
 ## Simulation set-up
 
@@ -61,26 +62,31 @@ The retries fail because of how the kit's transistors are simulated. They are PS
 
 The last attempt tested whether the noise node of PSP 103, whose conductance jumps to 1e40 S when a device is driven into accumulation, turned a diverged iterate into one that cannot recover. It moved the stops but did not remove them.
 
-The bench clock is now a piecewise-linear source with a corner every 0.1 ns along each 1 ns edge. The waveform is the same straight 1 ns edge, but each corner is a breakpoint, where ngspice cuts its step to a tenth of the segment, so no step crosses the clock input's switching in more than 0.1 ns. With it the deck runs through at tt and ff_cold on both sets of inputs and at ss_hot on the usual set (tables below).
+The bench clock is now a piecewise-linear source with a corner every 0.1 ns along each 1 ns edge. The waveform is the same straight 1 ns edge, but each corner is a breakpoint, where ngspice cuts its step to a tenth of the segment, so no step crosses the clock input's switching in more than 0.1 ns. With it and the 5 ns step the deck ran through at tt and ff_cold on both sets of inputs and at ss_hot on the usual set. At tt the codes were unchanged on both sets (0 and 0 LSB). At ff_cold the second set gave 0.98 and 0.38 LSB, with codes 387, 3, 385, 386, 513, 640, 642, 1002 and 1023.
 
-The same failure then appeared at ss_cold, away from the clock edge. The run stopped at 13.9421 us, 8.8 ns after a rising edge, with the same abort step. After the decisions the step had grown to 1.8 ns, and the next step spanned the end of the gap (about 9.2 ns after the edge at ss_cold in a separate run of the gap's RC and inverters), where every switch of the next phase closes at once. With the plain 1 ns pulse the same corner had run through. The clock breakpoints remove only the failures at the clock's own edges. Any large step across one of the circuit's own switching events can still end the run, and the deck runs through a corner only by luck of its step history. The cure must make those events cheaper to cross (fewer gates switching together, as the logic rework plans) or keep the step short across them. ss_cold stays without convert figures in signoff/pending until then.
+The same failure then appeared at ss_cold, away from the clock edge. The run stopped at 13.9421 us, 8.8 ns after a rising edge, with the same abort step. After the decisions the step had grown to 1.8 ns, and the next step spanned the end of the gap (about 9.2 ns after the edge at ss_cold in a separate run of the gap's RC and inverters), where every switch of the next phase closes at once. With the plain 1 ns pulse the same corner had run through. The clock breakpoints remove only the failures at the clock's own edges. Any large step across one of the circuit's own switching events can still end the run.
 
-Three attempts at ss_cold on the usual inputs ran during the last part of the CI run, each with the clock breakpoints and one more setting, while the CI run and the other attempts shared the cores. With a maximum step of 1 ns in place of 5 ns the deck ran through (codes 701, 2, 147, 293, 438, 585, 730, 876, 1021, dc_err_lsb 1, wake_err_lsb 1, wake_code_us 4.0071, 70.9 uW, 59 min of CPU). With 0.5 ns it ran through too, with the same codes, in 65 min of CPU. With reltol = 1e-4 the run had not ended after 72 min of CPU, when this work stopped, and it has no result. The 1 ns maximum step is not in the deck yet. It must first run through at tt and ff_cold on both sets of inputs, and its cost counts against the 12 minutes a corner.
+Three attempts at ss_cold on the usual inputs ran with the clock breakpoints and one more setting each, while other runs shared the cores. With a maximum step of 1 ns in place of 5 ns the deck ran through (codes 701, 2, 147, 293, 438, 585, 730, 876, 1021, dc_err_lsb 1, wake_err_lsb 1, wake_code_us 4.0071, 70.9 uW, 59 min of CPU). With 0.5 ns it ran through too, with the same codes, in 65 min of CPU. With reltol = 1e-4 the run had not ended after 72 min of CPU and was stopped, so it has no result.
+
+The deck now holds its step to 1 ns. No step can then cross more than a tenth of a gap, and the Newton solve at the end of a gap starts close enough to converge. With it the deck ran through at every corner on both sets of inputs (next note). At tt and ss_hot every code was the same as with the 5 ns step. At ff_cold two codes moved by one: code 4 became 3 on the usual set, and on the second set 3 became 2 and 642 became 641. At ff_cold the fixed residue shift of about 1.75 LSB puts the inputs at (k + 0.25) LSB almost exactly on a code transition, so a difference of a small part of an LSB in OUT1 picks the code there. Which of the two settings is nearer the truth needs the tight reference run that the logic rework brings. Its cost is in the run-time section.
 
 ### Two sets of DC inputs
-`make convert-edges` runs the convert deck with its inputs section replaced by tests/cases/convert_edges.sp. The second set has the wake-up sample at code 385, then codes 1, 383, 384, 511, 639, 640, 1000 and 1022, beside both stage-1 thresholds and next to both rails. A change to the simulator settings or to the circuit is kept only when both sets run through at tt and ff_cold. The runs for the clock breakpoints, each through `signoff sim` on the schematic while eight other ngspice runs shared the 8 cores:
+`make convert-edges` runs the convert deck with its inputs section replaced by tests/cases/convert_edges.sp. The second set has the wake-up sample at code 385, then codes 1, 383, 384, 511, 639, 640, 1000 and 1022, beside both stage-1 thresholds and next to both rails. A change to the simulator settings or to the circuit is kept only when both sets run through at every corner. The runs for the 1 ns maximum step, each through `signoff sim` on the schematic while six other ngspice runs shared the 8 cores (ss_cold on the usual set is the attempt above):
 
 | corner | inputs | dc_err_lsb | wake_err_lsb | wake_code_us | codes | CPU time |
 |---|---|---|---|---|---|---|
-| tt | second | 0 | 0 | 4.0069 | 386, 2, 384, 385, 512, 640, 641, 1001, 1023 | 53 min |
-| ss_hot | usual | 0.86 | 0.69 | 4.0071 | 701, 3, 148, 294, 439, 585, 730, 876, 1021 | |
-| ss_cold | usual | stop at 13.9421 us | | | | |
-| ff_cold | usual | 1 | 0 | 4.0068 | 702, 4, 149, 294, 440, 586, 731, 877, 1023 | 60 min |
-| ff_cold | second | 0.98 | 0.38 | 4.0068 | 387, 3, 385, 386, 513, 640, 642, 1002, 1023 | 60 min |
+| tt | usual | 0 | 0 | 4.0069 | 701, 3, 148, 294, 439, 585, 730, 876, 1022 | 57 min |
+| tt | second | 0 | 0 | 4.0069 | 386, 2, 384, 385, 512, 640, 641, 1001, 1023 | 57 min |
+| ss_hot | usual | 0.86 | 0.69 | 4.0071 | 701, 3, 148, 294, 439, 585, 730, 876, 1021 | 53 min |
+| ss_hot | second | 0.98 | 0.38 | 4.0071 | 386, 2, 384, 385, 512, 640, 641, 1001, 1022 | 52 min |
+| ss_cold | usual | 1 | 1 | 4.0071 | 701, 2, 147, 293, 438, 585, 730, 876, 1021 | 59 min |
+| ss_cold | second | 0.63 | 0.62 | 4.0071 | 386, 1, 384, 385, 512, 640, 640, 1001, 1023 | 56 min |
+| ff_cold | usual | 0.86 | 0.32 | 4.0068 | 702, 3, 149, 294, 440, 586, 731, 877, 1023 | 60 min |
+| ff_cold | second | 1 | 1 | 4.0068 | 387, 2, 385, 386, 513, 640, 641, 1002, 1023 | 60 min |
 
 The usual set at every corner comes again from the CI run in the README.
 
-Without the breakpoints the second set stopped at 17.6003 us at tt and at 8.18363 us at ff_cold. At ff_cold every code reads two high, the fixed residue shift of about 1.75 LSB there, so the input at code 1022 reaches the top code 1023 and clips. It still converts within 1 LSB after the endpoint fit, but the top of the range has no margin left at ff_cold. The model must carry that shift (design review, case 14).
+Without the clock breakpoints the second set stopped at 17.6003 us at tt and at 8.18363 us at ff_cold. At ff_cold most codes read two high, the fixed residue shift of about 1.75 LSB there, so the input at code 1022 reaches the top code 1023 and clips. It still converts within 1 LSB after the endpoint fit, but the top of the range has no margin left at ff_cold. The model must carry that shift (design review, case 14).
 
 ## Phase driver and decode
 
