@@ -6,16 +6,16 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 The convert deck runs 21 us of the whole converter, 922 transistors at first and about 860 now, with the controller co-simulated. At tt it took 39.5 min on one thread while eight other ngspice runs shared the 8 cores. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit 9195229, `.ci/run` with an empty HOME) took 72.8 min of wall time and 305 CPU minutes, and its spec check 4351 s. For most of it between two and five ngspice runs of the convert experiments shared the 8 cores, so these times are high. Even so the run is over CI's budget of 200 CPU minutes and 30 minutes of wall time, as the run of 9cb060f was (304 CPU minutes), and the convert deck is the cause. The times below are wall times of each run, from the start of its deck to the end of its log:
+The last CI run (fresh clone of commit 86bb434, `.ci/run` with an empty HOME, nothing else running) took 65.4 min of wall time and 362 CPU minutes of user time, as `.ci/run` now prints at its end. The run of 9195229 had taken 305 CPU minutes with ss_cold stopping after 46 min, and the run of 9cb060f 304. The whole of CI is over its budget of 200 CPU minutes and 30 minutes of wall time, and the convert deck is the cause. The times below are wall times of each run, from the start of its deck to the end of its log:
 
 | bench | runs | minutes a run |
 |---|---|---|
-| convert | 4 | tt 64.9, ss_hot 62.2, ff_cold 72.5, ss_cold 45.9 (stopped at 13.9421 us) |
-| settle | 4 | 16.2 to 18.6 |
-| comparator | 120 | 0.3 to 1.0, mean 0.6 |
+| convert | 4 | tt 60.6, ss_hot 56.1, ss_cold 60.3, ff_cold 64.9 |
+| settle | 4 | 12.1 to 14.1 |
+| comparator | 120 | 0.4 to 0.6, mean 0.5 |
 | powerdown | 1 | 2.5 |
-| decode | 4 | 0.9 to 1.0 |
-| startup, ota1, ota2 | 12 | at most 0.5 |
+| decode | 4 | 0.9 to 1.1 |
+| startup, ota1, ota2 | 12 | at most 0.4 |
 
 Most of the convert deck's time goes into the kit's digital cells (about two thirds of the devices) and into the truncation tolerance of 1 that the event devices force.
 
