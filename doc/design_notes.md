@@ -68,7 +68,7 @@ The same failure then appeared at ss_cold, away from the clock edge. The run sto
 
 Three attempts at ss_cold on the usual inputs ran with the clock breakpoints and one more setting each, while other runs shared the cores. With a maximum step of 1 ns in place of 5 ns the deck ran through (codes 701, 2, 147, 293, 438, 585, 730, 876, 1021, dc_err_lsb 1, wake_err_lsb 1, wake_code_us 4.0071, 70.9 uW, 59 min of CPU). With 0.5 ns it ran through too, with the same codes, in 65 min of CPU. With reltol = 1e-4 the run had not ended after 72 min of CPU and was stopped, so it has no result.
 
-The deck now holds its step to 1 ns. No step can then cross more than a tenth of a gap, and the Newton solve at the end of a gap starts close enough to converge. With it the deck ran through at every corner on both sets of inputs (next note). At tt and ss_hot every code was the same as with the 5 ns step. At ff_cold two codes moved by one: code 4 became 3 on the usual set, and on the second set 3 became 2 and 642 became 641. At ff_cold the fixed residue shift of about 1.75 LSB puts the inputs at (k + 0.25) LSB almost exactly on a code transition, so a difference of a small part of an LSB in OUT1 picks the code there. Which of the two settings is nearer the truth needs the tight reference run that the logic rework brings. Its cost is in the run-time section.
+The deck now holds its step to 1 ns. No step can then cross more than a tenth of a gap, and the Newton solve at the end of a gap starts close enough to converge. With it the deck ran through at every corner on both sets of inputs (next note). At tt and ss_hot every code was the same as with the 5 ns step. At ff_cold three codes moved by one: code 4 became 3 on the usual set, and on the second set 3 became 2 and 642 became 641. At ff_cold the fixed residue shift of about 1.75 LSB puts the inputs at (k + 0.25) LSB almost exactly on a code transition, so a difference of a small part of an LSB in OUT1 picks the code there. Which of the two settings is nearer the truth needs the tight reference run that the logic rework brings. Its cost is in the run-time section.
 
 ### Two sets of DC inputs
 `make convert-edges` runs the convert deck with its inputs section replaced by tests/cases/convert_edges.sp. The second set has the wake-up sample at code 385, then codes 1, 383, 384, 511, 639, 640, 1000 and 1022, beside both stage-1 thresholds and next to both rails. A change to the simulator settings or to the circuit is kept only when both sets run through at every corner. The runs for the 1 ns maximum step, each through `signoff sim` on the schematic while six other ngspice runs shared the 8 cores (ss_cold on the usual set is the attempt above):
