@@ -30,7 +30,7 @@ The clock breakpoints and the 1 ns maximum step (below) were measured with `.opt
 ## Simulation set-up
 
 ### The whole-converter deck ran for hours
-The first convert deck asked for `tran 0.2n`. ngspice caps the internal step at the print step when no maximum is given, so the run took a step of 0.2 ns or less for 21 us. The XSPICE bridges and the co-simulated controller also make ngspice cut the truncation tolerance to 1 for the whole circuit. A 2 us excerpt took 166 s. We now give a print step of 1 ns with a maximum of 5 ns, and `.option xtrtol=7` keeps the usual truncation tolerance. The same excerpt then took 92 s, but see the next note.
+The first convert deck asked for `tran 0.2n`. ngspice caps the internal step at the print step when no maximum is given, so the run took a step of 0.2 ns or less for 21 us. The XSPICE bridges and the co-simulated controller also make ngspice cut the truncation tolerance to 1 for the whole circuit. A 2 us excerpt took 166 s. We then gave a print step of 1 ns with a maximum of 5 ns, and `.option xtrtol=7` kept the usual truncation tolerance. The same excerpt then took 92 s, but see the next note. The maximum step is now 1 ns ("The step collapsed 0.3 ns into a clock edge").
 
 ### Closed latches flipped in one time step
 With the truncation tolerance at 7, and again at 3, the settle bench showed a kit latch (sg13g2_dlhq_1) and a comparator's SR latch change state in a single 0.3 to 0.6 ns step while their gates were closed, at moments when a nearby RC delay switched. The residue then ran to the rail. The same deck with the tolerance at 1 (ngspice's own choice with event devices) or at 3 with reltol = 1e-4 kept every decision and agreed to 0.1 mV. We keep the tolerance at 1. The settle bench takes 3.9 min at tt with it, against 3.5 min at 3.
@@ -62,13 +62,13 @@ The retries fail because of how the kit's transistors are simulated. They are PS
 
 The last attempt tested whether the noise node of PSP 103, whose conductance jumps to 1e40 S when a device is driven into accumulation, turned a diverged iterate into one that cannot recover. It moved the stops but did not remove them.
 
-The bench clock is now a piecewise-linear source with a corner every 0.1 ns along each 1 ns edge. The waveform is the same straight 1 ns edge, but each corner is a breakpoint, where ngspice cuts its step to a tenth of the segment, so no step crosses the clock input's switching in more than 0.1 ns. With it and the 5 ns step the deck ran through at tt and ff_cold on both sets of inputs and at ss_hot on the usual set. At tt the codes were unchanged on both sets (0 and 0 LSB). At ff_cold the second set gave 0.98 and 0.38 LSB, with codes 387, 3, 385, 386, 513, 640, 642, 1002 and 1023.
+The bench clock is now a piecewise-linear source with a corner every 0.1 ns along each 1 ns edge. The waveform is the same straight 1 ns edge, but each corner is a breakpoint, where ngspice cuts its step to a tenth of the segment, so no step crosses the clock input's switching in more than 0.1 ns. With it and the 5 ns step the deck ran through at tt and ff_cold on both sets of inputs and at ss_hot on the usual set. At tt the usual set gave the same codes as with the pulse clock, and the second set gave 0 and 0 LSB. At ff_cold the second set gave 0.98 and 0.38 LSB, with codes 387, 3, 385, 386, 513, 640, 642, 1002 and 1023.
 
 The same failure then appeared at ss_cold, away from the clock edge. The run stopped at 13.9421 us, 8.8 ns after a rising edge, with the same abort step. After the decisions the step had grown to 1.8 ns, and the next step spanned the end of the gap (about 9.2 ns after the edge at ss_cold in a separate run of the gap's RC and inverters), where every switch of the next phase closes at once. With the plain 1 ns pulse the same corner had run through. The clock breakpoints remove only the failures at the clock's own edges. Any large step across one of the circuit's own switching events can still end the run.
 
 Three attempts at ss_cold on the usual inputs ran with the clock breakpoints and one more setting each, while other runs shared the cores. With a maximum step of 1 ns in place of 5 ns the deck ran through (codes 701, 2, 147, 293, 438, 585, 730, 876, 1021, dc_err_lsb 1, wake_err_lsb 1, wake_code_us 4.0071, 70.9 uW, 59 min of CPU). With 0.5 ns it ran through too, with the same codes, in 65 min of CPU. With reltol = 1e-4 the run had not ended after 72 min of CPU and was stopped, so it has no result.
 
-The deck now holds its step to 1 ns. No step can then cross more than a tenth of a gap, and the Newton solve at the end of a gap starts close enough to converge. With it the deck ran through at every corner on both sets of inputs (next note). At tt and ss_hot every code was the same as with the 5 ns step. At ff_cold three codes moved by one: code 4 became 3 on the usual set, and on the second set 3 became 2 and 642 became 641. At ff_cold the fixed residue shift of about 1.75 LSB puts the inputs at (k + 0.25) LSB almost exactly on a code transition, so a difference of a small part of an LSB in OUT1 picks the code there. Which of the two settings is nearer the truth needs the tight reference run that the logic rework brings. Its cost is in the run-time section.
+The deck now holds its step to 1 ns, about a ninth of the gap at ss_cold. With it the deck ran through at every corner on both sets of inputs (next note). At tt and ss_hot every code was the same as with the 5 ns step. At ff_cold three codes moved by one: code 4 became 3 on the usual set, and on the second set 3 became 2 and 642 became 641. At ff_cold the fixed residue shift of about 1.75 LSB puts the inputs at (k + 0.25) LSB almost exactly on a code transition, so a difference of a small part of an LSB in OUT1 picks the code there. Which of the two settings is nearer the truth needs the tight reference run that the logic rework brings. Its cost is in the run-time section.
 
 ### Two sets of DC inputs
 `make convert-edges` runs the convert deck with its inputs section replaced by tests/cases/convert_edges.sp. The second set has the wake-up sample at code 385, then codes 1, 383, 384, 511, 639, 640, 1000 and 1022, beside both stage-1 thresholds and next to both rails. A change to the simulator settings or to the circuit is kept only when both sets run through at every corner. The runs for the 1 ns maximum step, each through `signoff sim` on the schematic while six other ngspice runs shared the 8 cores (ss_cold on the usual set is the attempt above):
@@ -103,6 +103,11 @@ The settle bench drives VIN 245 mV above VCM, so every stage-1 decision is +1 an
 
 ### Residue settling at ff_cold
 After the transmission gates were split into fingers, the settle bench misses the 300 uV limit at ff_cold: A1 is 397 uV from its settled value 150 ns after the edge (A4 319 uV, F1 102 uV). The other corners are far inside (tt 34 uV, ss_hot 69 uV, ss_cold 44 uV). We first took the error for a slow tail from ota1's cascode gate lines. The review of the first whole converter plotted the same waveforms and does not support that reading, since the gate lines are within 30 uV of final by 300 ns. By its reading about 310 uV of the 397 uV is hold droop. Gate tunnelling through the thin-oxide NMOS of the closed switches on X leaks about 0.67 nA at ff_cold, OUT1 droops 0.37 mV/us, and the bench compares with the end of a 1 us stretched phase. Another 87 uV is left by a ring of Q about 4.3 in A1. The bench must take its error against a leak-free value and the OTA's mode must be fixed (design review, cases 16 and 17). No attempt on this row has been recorded yet, and it stays in signoff/pending with its figure.
+
+## CI
+
+### pip refused to install the Python packages
+In a fresh clone run with only the system's PATH, `.ci/run` stopped at `pip install numpy pytest` with "externally-managed-environment". The distribution's Python 3.13 refuses pip installs into its own site-packages. `.ci/run` now makes a virtual environment in build/venv, installs numpy and pytest there and puts it first on PATH, so the tests and the benches' post scripts use it. It installs python3-venv through apt when the venv module is missing.
 
 ## Open clean-up
 
