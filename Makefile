@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/addicyc.toml
 
-.PHONY: all rtl test convert convert-edges results clean
+.PHONY: all rtl test convert convert-edges results layout layout-picture clean
 
 all: rtl
 
@@ -13,9 +13,25 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# LAYOUT
+# The kit's PCells need its KLayout path. doc/s1_caps_layout.png is committed and
+# remade from the built GDS by layout-picture.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/layout/s1_caps.gds
+
+build/layout/s1_caps.gds: layout/s1_caps.py ip/s1_caps.spice
+	mkdir -p $(dir $@)
+	$(KLAYOUT) -r $< -rd out=$@
+
+layout-picture: build/layout/s1_caps.gds
+	$(KLAYOUT) -r layout/s1_caps_png.py -rd gds=$< -rd png=doc/s1_caps_layout.png \
+	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=700 -rd height=860
+
 # CHECKS
-test: rtl
+test: rtl layout
 	$(PYTHON) -m pytest -q
+	signoff run signoff/s1_caps.toml
 	signoff run $(CONFIG)
 
 CORNER ?= tt

@@ -1,8 +1,7 @@
-import math
-import os
-import sys
-
 import numpy as np
+
+from addicyc import reading
+from addicyc.reading import MeasurementError
 
 BITS = 10
 PHASES_PER_CONVERSION = 12
@@ -14,54 +13,15 @@ COLUMNS = ["time", "vdd", "pd", "dvalid"] + [f"dout{bit}" for bit in range(BITS)
     "vin", "vrp", "vrn", "p_supply"]
 
 
-class MeasurementError(Exception):
-    pass
-
-
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle]
-    except OSError as error:
-        raise MeasurementError(f"cannot read {path}: {error.strerror}")
-    lines = [(number, fields) for number, fields in enumerate(lines, 1) if fields]
-    if not lines:
-        raise MeasurementError(f"{path} is empty")
-
-    header = [name.lower() for name in lines[0][1]]
-    if any(is_number(name) for name in header):
-        raise MeasurementError(f"{path} has no header line of column names")
+    header, data = reading.read_columns(path)
     missing = [name for name in COLUMNS if name not in header]
     if missing:
         raise MeasurementError(f"{path} lacks columns {', '.join(missing)}")
-
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise MeasurementError(f"{path}:{number} has {len(fields)} values for {len(header)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasurementError(f"{path}:{number} does not parse")
-        if not all(math.isfinite(value) for value in values):
-            raise MeasurementError(f"{path}:{number} holds a value that is not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasurementError(f"{path} has fewer than two rows")
-
-    data = np.array(rows)
     table = {name: data[:, header.index(name)] for name in COLUMNS}
     if np.any(np.diff(table["time"]) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
     return table
-
-
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
 
 
 def crossings(time, signal, threshold, rising):
@@ -175,22 +135,7 @@ def measure(table):
 
 
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if arguments:
-        path = arguments[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "convert.dat")
-    else:
-        print("convert: give a file, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        figures = measure(read_table(path))
-    except MeasurementError as error:
-        print(f"convert: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value}")
-    return 0
+    return reading.main("convert", arguments, ["convert.dat"], lambda path: measure(read_table(path)))
 
 
 if __name__ == "__main__":

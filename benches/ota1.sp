@@ -1,11 +1,24 @@
-Stage-1 OTA: open-loop gain and loop phase margins
+Stage-1 OTA: open-loop gain, and the loop in every configuration it sees
 
 * Each measurement has its own bias instance and references, so no AC signal
 * couples between them through shared bias nodes.
 
+* The comparator holds float behind open switches in the amplification
+* loops. 1 TOhm from every node to ground gives them a DC level, without which
+* the operating point of the loop at 0.30 V failed. It is 10^4 times the
+* OTA's output resistance.
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vpd pd 0 0
-venable on 0 {vdd}
+
+* PROBE DRIVES
+* Four AC runs drive one probe each: the OTA output by voltage, then by
+* current, then the vbcn line at the OTA's cascode gates the same two ways.
+.param out_v = 1
+.param out_i = 0
+.param bcn_v = 0
+.param bcn_i = 0
 
 * OPEN-LOOP GAIN AT 0.30, 0.55 AND 0.80 V OUTPUT
 * The inverting input is servoed through ideal buffers and a 1 MOhm, 1 F low
@@ -24,85 +37,112 @@ xgain_low out_low vdd 0 pd gain_setup level=0.30
 xgain_mid out_mid vdd 0 pd gain_setup level=0.55
 xgain_high out_high vdd 0 pd gain_setup level=0.80
 
-* AMPLIFICATION LOOP WITH STAGE 2 AS LOAD
-xbias_amp pd amp_vbn amp_vbp amp_vbcn amp_vbcp vdd 0 bias
-vcm_amp amp_cm_source 0 0.55
-rcm_amp amp_cm_source amp_cm 100
-xcm_amp_decouple amp_cm 0 cap_cmim w=81.6u l=81.6u
-vrp_amp amp_rp_source 0 0.8
-rrp_amp amp_rp_source amp_rp 100
-xrp_amp_decouple amp_rp 0 cap_cmim w=81.6u l=81.6u
-vrn_amp amp_rn_source 0 0.3
-rrn_amp amp_rn_source amp_rn 100
-xrn_amp_decouple amp_rn 0 cap_cmim w=81.6u l=81.6u
-xota_amp amp_cm amp_x amp_probe amp_vbn amp_vbp amp_vbcn amp_vbcp vdd 0 ota1
-* loop probe: series voltage and shunt current injection at the OTA output
-vprobe_amp amp_out amp_probe dc 0 ac 1
-iprobe_amp 0 amp_probe dc 0 ac 0
-xc2_amp amp_x amp_c2_bottom cap_cmim w=36.46u l=36.46u
-xs2_amp amp_c2_bottom amp_out on 0 vdd 0 tgate wn=20u wp=20u l=0.4u
-xc1a_amp amp_top amp_c1a_bottom cap_cmim w=25.77u l=25.77u
-xc1b_amp amp_top amp_c1b_bottom cap_cmim w=25.77u l=25.77u
-xs1_top_amp amp_top amp_x on 0 vdd 0 tgate wn=10u wp=10u l=0.4u
-xs1a_amp amp_c1a_bottom amp_rp on 0 vdd 0 tgate wn=20u wp=20u l=0.4u
-xs1b_amp amp_c1b_bottom amp_rn on 0 vdd 0 tgate wn=20u wp=20u l=0.4u
-xwire_x_amp amp_x 0 cparasitic c=20f
-xwire_out_amp amp_out 0 cparasitic c=50f
-* stage 2 sampling OUT, its OTA in unity gain
-xc3a_amp amp_x2 amp_c3a_bottom cap_cmim w=6.4u l=6.4u
-xc3b_amp amp_x2 amp_c3b_bottom cap_cmim w=6.4u l=6.4u
-xc4_amp amp_x2 amp_c4_bottom cap_cmim w=9.076u l=9.076u
-xs3a_amp amp_c3a_bottom amp_out on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xs3b_amp amp_c3b_bottom amp_out on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xs4_amp amp_c4_bottom amp_out on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xota2_amp amp_cm amp_x2 amp_out2 amp_vbn amp_vbp amp_vbcn amp_vbcp vdd 0 ota2
-xs4_top_amp amp_x2 amp_out2 on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-* comparator inputs
-xq1_amp amp_out amp_q1 on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xcq1_amp amp_q1 0 cap_cmim w=6.27u l=6.27u
-xq2_amp amp_out amp_q2 on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xcq2_amp amp_q2 0 cap_cmim w=6.27u l=6.27u
-* X has no DC path of its own. A current of 1 uA/V times the low-passed
-* difference OUT - X holds it at the output level in DC and is gone above 1 uHz.
-ediff_amp amp_diff 0 amp_out amp_x 1
-rlow_amp amp_diff amp_slow 1meg
-clow_amp amp_slow 0 1
-ghold_amp 0 amp_x amp_slow 0 1u
+* STAGE-1 LOOP WITH ITS REAL LOADS
+* The switch states follow the controller's phase table. samp: C1 and C2 on
+* VIN, the OTA in unity gain. amp: C1a on VRP, C1b on VRN, C2 from OUT1 to X.
+* fb: C2 alone, C1 from OUT1 to VCM. hold1 puts the stage-1 comparator holds
+* on OUT1, as in feedback. s2 puts stage 2 in its sampling phase on OUT1, as
+* in the first half of A4, where the residue settles. Outside it stage 2
+* hangs on OUT1 through its open input switches. The second half of A4, with
+* every hold on OUT1 as well, is the heaviest load and was left out, since
+* its margin was above the first half's at every corner.
+.subckt loop vdd vss pd samp=0 amp=0 fb=0 hold1=0 s2=0 level=0.55
+xbias pd vbn vbp vbcn vbcp_bias vdd vss bias
+vcm cm_source vss 0.55
+rcm cm_source cm 100
+xcm_decouple cm vss cap_cmim w=81.6u l=81.6u
+vrp rp_source vss 0.8
+rrp rp_source rp 100
+xrp_decouple rp vss cap_cmim w=81.6u l=81.6u
+vrn rn_source vss 0.3
+rrn rn_source rn 100
+xrn_decouple rn vss cap_cmim w=81.6u l=81.6u
+vin in_source vss 0.55
+rin in_source in 1k
+xwire_in in vss cparasitic c=50f
 
-* FEEDBACK LOOP, C2 ALONE, C1 RETURNED TO VCM
-* The comparators stay on OUT, since they strobe at the end of this phase.
-xbias_fb pd fb_vbn fb_vbp fb_vbcn fb_vbcp vdd 0 bias
-vcm_fb fb_cm_source 0 0.55
-rcm_fb fb_cm_source fb_cm 100
-xcm_fb_decouple fb_cm 0 cap_cmim w=81.6u l=81.6u
-xota_fb fb_cm fb_x fb_probe fb_vbn fb_vbp fb_vbcn fb_vbcp vdd 0 ota1
-vprobe_fb fb_out fb_probe dc 0 ac 1
-iprobe_fb 0 fb_probe dc 0 ac 0
-xc2_fb fb_x fb_c2_bottom cap_cmim w=36.46u l=36.46u
-xs2_fb fb_c2_bottom fb_out on 0 vdd 0 tgate wn=20u wp=20u l=0.4u
-xc1a_fb fb_top fb_c1a_bottom cap_cmim w=25.77u l=25.77u
-xc1b_fb fb_top fb_c1b_bottom cap_cmim w=25.77u l=25.77u
-xs1_top_fb fb_top fb_cm on 0 vdd 0 tgate wn=10u wp=10u l=0.4u
-xs1a_fb fb_c1a_bottom fb_out on 0 vdd 0 tgate wn=20u wp=20u l=0.4u
-xs1b_fb fb_c1b_bottom fb_out on 0 vdd 0 tgate wn=20u wp=20u l=0.4u
-xwire_x_fb fb_x 0 cparasitic c=20f
-xwire_out_fb fb_out 0 cparasitic c=50f
-xq1_fb fb_out fb_q1 on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xcq1_fb fb_q1 0 cap_cmim w=6.27u l=6.27u
-xq2_fb fb_out fb_q2 on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xcq2_fb fb_q2 0 cap_cmim w=6.27u l=6.27u
-ediff_fb fb_diff 0 fb_out fb_x 1
-rlow_fb fb_diff fb_slow 1meg
-clow_fb fb_slow 0 1
-ghold_fb 0 fb_x fb_slow 0 1u
+* probes: series voltage and shunt current at the OTA output and at its vbcn pin
+xota cm x probe vbn vbp bcn_gate vbcp_bias vdd vss ota1
+vprobe out probe dc 0 ac {out_v}
+iprobe vss probe dc 0 ac {out_i}
+vprobe_bcn bcn_gate vbcn dc 0 ac {bcn_v}
+iprobe_bcn vss vbcn dc 0 ac {bcn_i}
+
+* stage 1
+vsh sh vss {vdd*samp}
+vshb shb vss {vdd*(1-samp)}
+vtx tx vss {vdd*max(samp,amp)}
+vtxb txb vss {vdd*(1-max(samp,amp))}
+vtc tc vss {vdd*fb}
+vtcb tcb vss {vdd*(1-fb)}
+vbin bin vss {vdd*samp}
+vbinb binb vss {vdd*(1-samp)}
+vbout bout vss {vdd*max(amp,fb)}
+vboutb boutb vss {vdd*(1-max(amp,fb))}
+vb1o b1o vss {vdd*fb}
+vb1ob b1ob vss {vdd*(1-fb)}
+vref ref vss {vdd*amp}
+vrefb refb vss {vdd*(1-amp)}
+xcaps in out x cm rp rn sh shb tx txb tc tcb bin binb bout boutb b1o b1ob
++ ref refb vss vdd ref refb vss vdd vdd vss s1_caps
+vsel1 sel1 vss {vdd*samp}
+vsel1b sel1b vss {vdd*(1-samp)}
+vsel2 sel2 vss {vdd*hold1}
+vsel2b sel2b vss {vdd*(1-hold1)}
+vtrk trk vss {vdd*max(samp,hold1)}
+vtrkb trkb vss {vdd*(1-max(samp,hold1))}
+xselhi in out vthp sel1 sel1b sel2 sel2b trk trkb hi_sig hi_ref vdd vss cmp_select
+xsello in out vthn sel1 sel1b sel2 sel2b trk trkb lo_sig lo_ref vdd vss cmp_select
+vthp vthp vss 0.6125
+vthn vthn vss 0.4875
+xwire_out out vss cparasitic c=50f
+
+* stage 2, in amplification with C4 shorted outside its sampling phase
+vs2in s2in vss {vdd*s2}
+vs2inb s2inb vss {vdd*(1-s2)}
+vs2hold s2hold vss {vdd*s2*hold1}
+vs2holdb s2holdb vss {vdd*(1-s2*hold1)}
+xcaps2 out out2 x2 cm rp rn vdd vss vdd vss vss vdd s2in s2inb s2inb s2in vss vdd
++ s2inb s2in vss vdd s2inb s2in vss vdd vdd vss s2_caps
+xota2 cm x2 out2 vbn vbp vbcn vbcp_bias vdd vss ota2
+xselhi2 out out2 vthp s2hold s2holdb vss vdd s2hold s2holdb hi_sig2 hi_ref2 vdd vss cmp_select
+xsello2 out out2 vthn s2hold s2holdb vss vdd s2hold s2holdb lo_sig2 lo_ref2 vdd vss cmp_select
+xwire_out2 out2 vss cparasitic c=30f
+
+* X has no DC path outside sampling. A current of 1 uA/V times the low-passed
+* difference OUT - level sets the output level in DC and is gone above 1 uHz.
+esense sense vss out vss 1
+rlow sense slow 1meg
+clow slow vss 1
+ghold vss x slow vss {1u*(1-samp)}
+vlevel slow_ref vss {level}
+ghold_ref x vss slow_ref vss {1u*(1-samp)}
+.ends loop
+
+xsample vdd 0 pd loop samp=1
+xamp_low vdd 0 pd loop amp=1 level=0.30
+xamp_mid vdd 0 pd loop amp=1 level=0.55
+xamp_high vdd 0 pd loop amp=1 level=0.80
+xstage2_low vdd 0 pd loop amp=1 s2=1 level=0.30
+xstage2_mid vdd 0 pd loop amp=1 s2=1 level=0.55
+xstage2_high vdd 0 pd loop amp=1 s2=1 level=0.80
+xfeedback_low vdd 0 pd loop fb=1 hold1=1 level=0.30
+xfeedback_mid vdd 0 pd loop fb=1 hold1=1 level=0.55
+xfeedback_high vdd 0 pd loop fb=1 hold1=1 level=0.80
 
 .control
-* voltage injection, then current injection
 ac dec 40 1 1g
-alter @vprobe_amp[acmag] = 0
-alter @vprobe_fb[acmag] = 0
-alter @iprobe_amp[acmag] = 1
-alter @iprobe_fb[acmag] = 1
+alterparam out_v = 0
+alterparam out_i = 1
+reset
+ac dec 40 1 1g
+alterparam out_i = 0
+alterparam bcn_v = 1
+reset
+ac dec 40 1 1g
+alterparam bcn_v = 0
+alterparam bcn_i = 1
+reset
 ac dec 40 1 1g
 
 * GAIN
@@ -125,51 +165,37 @@ if high_at_10hz > 0
   echo "gain_hi_db = $&high_at_10hz"
 end
 
-* LOOP GAIN FROM BOTH INJECTIONS
-* With node a on the OTA side, b on the load side, run 1 driving b - a = 1 V and
-* run 2 driving 1 A into a, the two unknown admittances and the controlled gain
-* of the loop follow exactly, and T is the return ratio (Tian's method).
-let a1 = ac1.v(amp_probe)
-let b1 = ac1.v(amp_out)
-let i1 = -ac1.i(vprobe_amp)
-let a2 = v(amp_probe)
-let i2 = -i(vprobe_amp)
-let s_sum = (1 - i2)/a2
-let g_loop = -(i1 + s_sum*a1)/(b1 - a1)
-let t_amp = g_loop/(s_sum - g_loop + i2/a2)
-let t_amp_db = db(t_amp)
-let t_amp_deg = 180/pi*cph(t_amp)
-
-let a1 = ac1.v(fb_probe)
-let b1 = ac1.v(fb_out)
-let i1 = -ac1.i(vprobe_fb)
-let a2 = v(fb_probe)
-let i2 = -i(vprobe_fb)
-let s_sum = (1 - i2)/a2
-let g_loop = -(i1 + s_sum*a1)/(b1 - a1)
-let t_fb = g_loop/(s_sum - g_loop + i2/a2)
-let t_fb_db = db(t_fb)
-let t_fb_deg = 180/pi*cph(t_fb)
-
-* PHASE MARGINS
-let unity_hz = -1
-let unity_fb_hz = -1
-let phase_at_unity = 0
-let phase_fb_at_unity = 0
-meas ac unity_hz when t_amp_db=0 cross=1
-meas ac phase_at_unity find t_amp_deg when t_amp_db=0 cross=1
-meas ac unity_fb_hz when t_fb_db=0 cross=1
-meas ac phase_fb_at_unity find t_fb_deg when t_fb_db=0 cross=1
-let pm = 180 + phase_at_unity
-let pm_fb = 180 + phase_fb_at_unity
-let unity_mhz = unity_hz/1e6
-let unity_fb_mhz = unity_fb_hz/1e6
-if unity_hz > 0
-  echo "pm_deg = $&pm"
-  echo "unity_mhz = $&unity_mhz"
+* RETURN RATIOS
+* With node a on the driving side, b on the load side, one run driving
+* b - a = 1 V and one driving 1 A into a, the two unknown admittances and the
+* controlled gain of the loop follow exactly, and T is the return ratio
+* (Tian's method). addicyc.loop reads every crossing from these curves.
+set wr_singlescale
+set wr_vecnames
+set names = ( sample amp_low amp_mid amp_high stage2_low stage2_mid stage2_high feedback_low feedback_mid feedback_high )
+set columns = ( )
+foreach name $names
+  let a1 = ac1.v(x{$name}.probe)
+  let b1 = ac1.v(x{$name}.out)
+  let i1 = -ac1.i(v.x{$name}.vprobe)
+  let a2 = ac2.v(x{$name}.probe)
+  let i2 = -ac2.i(v.x{$name}.vprobe)
+  let s_sum = (1 - i2)/a2
+  let g_loop = -(i1 + s_sum*a1)/(b1 - a1)
+  let t = g_loop/(s_sum - g_loop + i2/a2)
+  let out_{$name}_re = real(t)
+  let out_{$name}_im = imag(t)
+  let a1 = ac3.v(x{$name}.vbcn)
+  let b1 = ac3.v(x{$name}.bcn_gate)
+  let i1 = -ac3.i(v.x{$name}.vprobe_bcn)
+  let a2 = ac4.v(x{$name}.vbcn)
+  let i2 = -ac4.i(v.x{$name}.vprobe_bcn)
+  let s_sum = (1 - i2)/a2
+  let g_loop = -(i1 + s_sum*a1)/(b1 - a1)
+  let t = g_loop/(s_sum - g_loop + i2/a2)
+  let bcn_{$name}_re = real(t)
+  let bcn_{$name}_im = imag(t)
+  set columns = ( $columns out_{$name}_re out_{$name}_im bcn_{$name}_re bcn_{$name}_im )
 end
-if unity_fb_hz > 0
-  echo "pm_fb_deg = $&pm_fb"
-  echo "unity_fb_mhz = $&unity_fb_mhz"
-end
+wrdata loops.dat $columns
 .endc

@@ -3,8 +3,9 @@
 * TIMING
 * The clock skips five edges after the edges that start A1, F1 and A4, so
 * each of these phases lasts 1 us. The circuit cannot tell a stretched
-* phase from a normal one during its first 150 ns, and the end of the
-* stretched phase gives the settled value it is compared with.
+* phase from a normal one during its first 150 ns. addicyc.settle fits a line
+* to the last 600 ns of each stretched phase, where only droop is left, and
+* compares the value at 150 ns with that line at the phase's start.
 .param tper = 166.6667n
 .param t0 = 100n
 .param trel = {t0 + tper - 5n}
@@ -81,57 +82,19 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 .csparam ta2 = {ta2}
 .csparam ta4 = {ta4}
 .csparam tlong = {6*tper - 2n}
-.csparam tper = {tper}
 .csparam vinput = {vinput}
 
 .control
 save xadc.out1 vcm_pin
 tran 1n $&tstop 0 2n uic
-
-* MEASURES
-let t = ta1 + 150n
-meas tran a1_at150 find v(xadc.out1) at=$&t
-let t = ta1 + tlong
-meas tran a1_final find v(xadc.out1) at=$&t
-let t = ta1 - 2n
-meas tran a1_step find v(xadc.out1) at=$&t
-let t = tf1 + 150n
-meas tran f1_at150 find v(xadc.out1) at=$&t
-let t = tf1 + tlong
-meas tran f1_final find v(xadc.out1) at=$&t
-let t = ta4 + 150n
-meas tran a4_at150 find v(xadc.out1) at=$&t
-let t = ta4 + tlong
-meas tran a4_final find v(xadc.out1) at=$&t
-let t = ta2 + 150n
-meas tran a2_vcm find v(vcm_pin) at=$&t
-let t = tf1 + tper
-meas tran f1_vcm_low min v(vcm_pin) from=$&tf1 to=$&t
-
-let err_a1 = 1e6*abs(a1_at150 - a1_final)
-let err_f1 = 1e6*abs(f1_at150 - f1_final)
-let err_a4 = 1e6*abs(a4_at150 - a4_final)
-let err = err_a1
-if err_f1 gt err
-  let err = err_f1
-end
-if err_a4 gt err
-  let err = err_a4
-end
-let step_a1 = abs(a1_final - a1_step)
-let kick = 1e6*abs(a2_vcm - 0.55)
-let dip = 1e3*(0.55 - f1_vcm_low)
-
-* Fixed residue shift referred to the input: A4 against the ideal residue
-* 16 (VIN - VCM) - 15 Vref with Vref = 0.25 V, divided by the gain of 16.
-let shift = (a4_final - 0.55 - 16*(vinput - 0.55) + 15*0.25) / 16 / (0.5/1024)
-echo "err_a1_uv = $&err_a1"
-echo "err_f1_uv = $&err_f1"
-echo "err_a4_uv = $&err_a4"
-echo "err_uv = $&err"
-echo "step_a1_v = $&step_a1"
-echo "shift_lsb = $&shift"
-echo "vcm_dip_mv = $&dip"
-echo "vcm_kick_uv = $&kick"
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(xadc.out1) v(vcm_pin)
+echo "ta1 $&ta1" > settle_times.txt
+echo "tf1 $&tf1" >> settle_times.txt
+echo "ta2 $&ta2" >> settle_times.txt
+echo "ta4 $&ta4" >> settle_times.txt
+echo "tlong $&tlong" >> settle_times.txt
+echo "vinput $&vinput" >> settle_times.txt
 .endc
 .end

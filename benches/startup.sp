@@ -19,12 +19,15 @@ vin_src in_src 0 0.55
 rin in_src in 1k
 
 * BLOCKS, EACH FED THROUGH ITS OWN 0 V SENSE SOURCE
+* The OTAs' ground pins carry the tail and both mirror sinks. They stand for
+* the tail currents, since a drawn OTA's devices are renamed and split.
 * Each OTA sits in unity gain as in its sampling phase: ota1 with C1a, C1b and C2
 * (4 pF) from X to the input, ota2 with C3a, C3b and C4 from X2 to OUT1.
 vbias_sense vdd vdd_bias 0
 xbias pd vbn vbp vbcn vbcp vdd_bias 0 bias
 vota1_sense vdd vdd_ota1 0
-xota1 cm x1 out1 vbn vbp vbcn vbcp vdd_ota1 0 ota1
+vota1_ground vss_ota1 0 0
+xota1 cm x1 out1 vbn vbp vbcn vbcp vdd_ota1 vss_ota1 ota1
 xshort1 x1 out1 vdd 0 vdd 0 tgate wn=10u wp=10u l=0.4u
 xsample1 x1 in cap_cmim w=51.6u l=51.6u
 xwire1x x1 0 cparasitic c=20f
@@ -32,7 +35,8 @@ xwire1 out1 0 cparasitic c=50f
 xq1 out1 q1 vdd 0 vdd 0 tgate wn=2u wp=2u l=0.4u
 xcq1 q1 0 cap_cmim w=8.87u l=8.87u
 vota2_sense vdd vdd_ota2 0
-xota2 cm x2 out2 vbn vbp vbcn vbcp vdd_ota2 0 ota2
+vota2_ground vss_ota2 0 0
+xota2 cm x2 out2 vbn vbp vbcn vbcp vdd_ota2 vss_ota2 ota2
 xshort2 x2 out2 vdd 0 vdd 0 tgate wn=2u wp=2u l=0.4u
 xsample2 x2 bottom2 cap_cmim w=12.9u l=12.9u
 xs2 bottom2 out1 vdd 0 vdd 0 tgate wn=2u wp=2u l=0.4u
@@ -41,10 +45,10 @@ xwire2 out2 0 cparasitic c=30f
 .save v(vdd) i(vbias_sense) i(vota1_sense) i(vota2_sense)
 .save @n.xbias.xcore1.nsg13_lv_nmos[ids] @n.xbias.xcore2.nsg13_lv_nmos[ids]
 .save @n.xbias.xpcassink.nsg13_lv_nmos[ids] @n.xbias.xncasrep.nsg13_lv_nmos[ids]
-.save @n.xota1.xtail.nsg13_lv_nmos[ids] @n.xota2.xtail.nsg13_lv_nmos[ids]
+.save i(vota1_ground) i(vota2_ground)
 
 .control
-* Every supply and bias-branch current, and each OTA tail, must stay within 1 % of
+* Every supply and bias-branch current, and each OTA's ground current, must stay within 1 % of
 * its value at the end of the run from the reported time on. A current that ends
 * below 0.1 uA means the loop never started, and no figure is printed.
 
@@ -53,7 +57,7 @@ tran 1n 6u uic
 let start = 1u
 let settle = 0
 let dead = 0
-foreach name i(vbias_sense) i(vota1_sense) i(vota2_sense) @n.xbias.xcore1.nsg13_lv_nmos[ids] @n.xbias.xcore2.nsg13_lv_nmos[ids] @n.xbias.xpcassink.nsg13_lv_nmos[ids] @n.xbias.xncasrep.nsg13_lv_nmos[ids] @n.xota1.xtail.nsg13_lv_nmos[ids] @n.xota2.xtail.nsg13_lv_nmos[ids]
+foreach name i(vbias_sense) i(vota1_sense) i(vota2_sense) @n.xbias.xcore1.nsg13_lv_nmos[ids] @n.xbias.xcore2.nsg13_lv_nmos[ids] @n.xbias.xpcassink.nsg13_lv_nmos[ids] @n.xbias.xncasrep.nsg13_lv_nmos[ids] i(vota1_ground) i(vota2_ground)
   let current = abs($name)
   let final = current[length(current)-1]
   let outside = abs(current - final) gt 0.01*final
@@ -78,7 +82,7 @@ tran 5n 25u uic
 let start = 9.5u
 let settle = 0
 let dead = 0
-foreach name i(vbias_sense) i(vota1_sense) i(vota2_sense) @n.xbias.xcore1.nsg13_lv_nmos[ids] @n.xbias.xcore2.nsg13_lv_nmos[ids] @n.xbias.xpcassink.nsg13_lv_nmos[ids] @n.xbias.xncasrep.nsg13_lv_nmos[ids] @n.xota1.xtail.nsg13_lv_nmos[ids] @n.xota2.xtail.nsg13_lv_nmos[ids]
+foreach name i(vbias_sense) i(vota1_sense) i(vota2_sense) @n.xbias.xcore1.nsg13_lv_nmos[ids] @n.xbias.xcore2.nsg13_lv_nmos[ids] @n.xbias.xpcassink.nsg13_lv_nmos[ids] @n.xbias.xncasrep.nsg13_lv_nmos[ids] i(vota1_ground) i(vota2_ground)
   let current = abs($name)
   let final = current[length(current)-1]
   let outside = abs(current - final) gt 0.01*final

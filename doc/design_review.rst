@@ -90,18 +90,18 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 16
      - An underdamped mode in the light configurations. At ff_cold OUT1 rings at 53 MHz with Q about 4.3 in A1, while the ota1 bench, which loads the OTA only as in A4 at mid-scale, reports 59.5 degrees.
      - high
-     - Not fixed yet. The OTA's margin is to be read in every configuration it sees, with the real blocks as load and every 0 dB crossing, and the mode fixed to 60 degrees.
-     - Comes with the corners-and-layout work. Today ota1 prints ``pm_deg`` (A4) and ``pm_fb_deg`` (feedback) at every corner.
+     - Fixed. The mode came from the local loop of ota1's cascode mirror, through the 144 um2 gate of ncas1 on the sink node. ncas1 is now 18 um / 2 um at the same W/L, and a 1 pF unit on OUT1 holds the crossover near 20 MHz at ff_cold. The worst margin over every configuration is 60.4 degrees at ff_cold with a gain margin of 25.8 dB (design notes, "Stability in every configuration").
+     - ota1 at every corner: every configuration the OTA sees with the real blocks as load, held by the project rows ota1_margin_every_phase, ota1_gain_margin, ota1_one_crossing and ota1_cascode_line. settle prints the ring's Q of each phase, held by residue_ring.
    * - 17
      - Hold droop counted as settling error. Gate tunnelling through the closed switches on X droops OUT1 by 0.37 mV/us at ff_cold, which carries 310 uV of the 397 uV that settle reports.
      - medium
-     - Not fixed yet. settle is to print the droop of each phase and take its error against a line fitted to the late part of the stretched phase.
-     - Comes with the corners-and-layout work. residue_settling stays in signoff/pending with its figure.
+     - Fixed in the bench. settle prints the droop of each phase and takes its error against a line fitted to the last 600 ns of the stretched phase, extrapolated to the phase's edge. The earlier design note that blamed the cascode gate lines is corrected.
+     - settle at every corner (``err_uv``, ``droop_*_uv_per_us``), held by residue_settling; tests/test_settle.py checks the reading on waveforms with a known answer.
    * - 18
      - ota1 loses its gain at the residue rails at ss_hot (45.5 dB at 0.80 V output).
      - high
-     - Not fixed yet. The output stacks are to be re-biased for at least 60 dB at 0.30 and 0.80 V.
-     - ota1 prints ``gain_lo_db`` and ``gain_hi_db`` at every corner. The fix comes with the corners-and-layout work.
+     - Not fixed yet. The output stacks are to be re-biased for at least 60 dB at 0.30 and 0.80 V. No attempt is recorded.
+     - ota1 prints ``gain_lo_db`` and ``gain_hi_db`` at every corner, held by the project rows ota1_gain_low_rail and ota1_gain_high_rail, both in signoff/pending with their figures.
    * - 19
      - The convert deck ran through only on the inputs it was tuned with. With other DC inputs it stopped with "timestep too small" 0.3 ns into a clock edge, at tt as at ff_cold.
      - high
@@ -120,8 +120,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 22
      - The stability exit test cannot see the ring. ``cross=1`` reads only the first 0 dB crossing.
      - high
-     - Not fixed yet. Every crossing and the loop-gain peak beyond the first, a loop probe that breaks vbcn, and the ring's Q from the transient.
-     - Comes with the corners-and-layout work, in the ota1, ota2 and settle benches.
+     - Fixed for ota1. addicyc.loop reads every crossing, the margin at each, the gain margin and the loop-gain peak beyond twice the first crossing, and each loop has a second probe that breaks vbcn. settle prints the ring's Q from the transient. ota2 still has one configuration and is listed as ota2_loads in signoff/pending.
+     - ota1 and settle at every corner, with the project rows named in case 16; tests/test_loop.py checks the reading on loops with a known answer, a resonance past crossover among them.
    * - 23
      - The model needs parameters that its own bench never makes (the fixed shift, the droop and the slew rate).
      - high
@@ -135,5 +135,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 25
      - Drawing ota1 breaks the start-up bench, which probes a device inside ota1.
      - medium
-     - Not fixed yet. Device probes inside cells to be drawn are to become net-level quantities before the layout keys go in.
-     - Comes with the layout work. startup runs on the schematic at every corner today.
+     - Fixed. startup reads the current of each OTA's ground pin, which carries its tail and both mirror sinks, in place of a probe on ota1's tail device.
+     - startup at every corner (bias_startup and bias_ramp_startup).

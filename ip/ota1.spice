@@ -15,8 +15,11 @@ Xpcas1 mirror vbcp fold1 vdd sg13_lv_pmos w=72u l=1u ng=18 as=14.88p ad=13.68p p
 Xpcas2 out vbcp fold2 vdd sg13_lv_pmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u ; matched to pcas1
 
 * LOW-VOLTAGE CASCODE MIRROR
-Xncas1 mirror vbcn sink1 vss sg13_lv_nmos w=36u l=4u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; 4 um: its intrinsic gain sets the NMOS half of the output resistance
-Xncas2 out vbcn sink2 vss sg13_lv_nmos w=36u l=4u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; matched to ncas1
+Xncas1 mirror vbcn sink1 vss sg13_lv_nmos w=18u l=2u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u ; a quarter of ncas2's gate at its W/L: its source sits in the mirror's local loop, which rang at 50 MHz with 4 um
+Xncas2 out vbcn sink2 vss sg13_lv_nmos w=36u l=4u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; 4 um: its intrinsic gain sets the NMOS half of the output resistance
 Xsink1 sink1 mirror vss vss sg13_lv_nmos w=9u l=2u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u ; 2 um: a longer sink pulls the mirror pole toward the loop crossover
 Xsink2 sink2 mirror vss vss sg13_lv_nmos w=9u l=2u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u ; matched to sink1
+
+* OUTPUT LOAD
+Xcomp out vss cap_cmim w=25.82u l=25.82u ; one 1 pF unit: holds the crossover near 20 MHz at ff_cold, 60 degrees before the cascode poles
 .ends ota1

@@ -3,7 +3,7 @@
 + a_p a_pb a_n a_nb b_n b_nb b_p b_pb vdd vss
 
 * CAPACITORS
-* Four 1 pF units, top plates (Metal3) on the summing side: C1a, C1b and C2 as two units.
+* Four 1 pF units, top plates (TopMetal1) on the summing side: C1a, C1b and C2 as two units.
 xc1a top1 bot1a cap_cmim w=25.82e-6 l=25.82e-6
 xc1b top1 bot1b cap_cmim w=25.82e-6 l=25.82e-6
 xc2a x bot2 cap_cmim w=25.82e-6 l=25.82e-6
@@ -33,11 +33,4 @@ xrap vrp bot1a a_p a_pb vdd vss tgate wn=10e-6 wp=10e-6 l=0.4e-6
 xran vrn bot1a a_n a_nb vdd vss tgate wn=10e-6 wp=10e-6 l=0.4e-6
 xrbn vrn bot1b b_n b_nb vdd vss tgate wn=10e-6 wp=10e-6 l=0.4e-6
 xrbp vrp bot1b b_p b_pb vdd vss tgate wn=10e-6 wp=10e-6 l=0.4e-6
-
-* WIRE LOADS
-xwx x vss cparasitic c=20e-15
-xwt top1 vss cparasitic c=20e-15
-xwb2 bot2 vss cparasitic c=15e-15
-xwb1a bot1a vss cparasitic c=15e-15
-xwb1b bot1b vss cparasitic c=15e-15
 .ends s1_caps

@@ -66,11 +66,11 @@ Two commands, from the project's root:
 | command | what it does |
 |---|---|
 | `make convert` | runs the whole converter at the typical corner on its default inputs (wake-up sample and eight DC inputs) and prints its figures |
-| `make test` | builds the controller, runs the Python tests and `signoff run signoff/addicyc.toml`; this is what CI runs |
+| `make test` | builds the controller and the s1_caps layout, runs the Python tests, `signoff run signoff/s1_caps.toml` and `signoff run signoff/addicyc.toml`; this is what CI runs |
 
 `make convert CORNER=ff_cold` runs the converter at another corner, and `make convert-edges CORNER=...` runs it on a second set of DC inputs (tests/cases/convert_edges.sp) beside both stage-1 thresholds and next to both rails. Neither runs in CI. Their results are recorded in the design notes. `make results` copies the table of the last `signoff run` (build/signoff/addicyc/spec/table.md) into the results section above.
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog (libvvp), Icarus Verilog 13, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog (libvvp), Icarus Verilog 13, Python 3 with numpy and pytest, KLayout 0.30 for the layout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
 
 ## Files
 
@@ -78,8 +78,9 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 |---|---|
 | ip/ | one SPICE subcircuit a block: leaf blocks listed in signoff/addicyc.toml, and the levels phases, stage1, stage2 and addicyc |
 | rtl/adc_ctrl.sv | the controller: phase sequence, decision capture and correction |
+| layout/ | KLayout scripts: s1_caps drawn from the kit's PCells (`make layout`), and its picture (`make layout-picture`) |
 | benches/ | ngspice decks, one a bench |
-| addicyc/ | the error budget (`python3 -m addicyc.budget`) and the convert measurement |
+| addicyc/ | the error budget (`python3 -m addicyc.budget`), and the readings of the convert, settle and ota1 benches (`addicyc.convert`, `addicyc.settle`, `addicyc.loop`) |
 | tests/ | pytest tests of the Python code, and the second set of convert inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design notes and the design review table |
+| signoff/ | the sign-off configurations (the converter's, and s1_caps's of kind analog), the copy of the locked limits, and the pending list |
+| doc/ | design notes, the design review table and the picture of the s1_caps layout |

@@ -27,6 +27,42 @@ The clock breakpoints and the 1 ns maximum step (below) were measured with `.opt
 | clock with a breakpoint every 0.1 ns of each edge | 59257 | 19563 | 319503 | 3727 s |
 | the same clock with the step held to 1 ns | 71199 | 18433 | 339611 | 3304 s |
 
+## Comparator bench cost
+
+The comparator bench finds both trip points with 11 transients of 365 ns and then runs one transient for kickback and currents and one for decision time. At 20 to 40 s a sample it is over the CI budget of 15 s. We looked for a cheaper bench that prints the same figures. The reference runs are `signoff sim signoff/addicyc.toml comparator --corner C --samples 10` at each corner (schematic, seeds 1 to 10, folders build/reference/old_C). Each candidate deck ran directly in ngspice on the headers that those runs wrote, one run a thread while other jobs shared the machine, and the old deck run that way printed the same figures as signoff sim. Times below are user CPU seconds of one sample.
+
+One search step of the old deck at tt, sample 1, takes 1981 Newton iterations and about 2 s (`rusage all`), and device evaluation takes 90 % of the time. The strobe on VCM, the reset after it and the test strobe take about 60 % of the iterations, and the 1 ns step through the 167 ns hold and the 166 ns reset takes most of the rest. We measured each lever on one step. Where it saved iterations, a search of 9 more halvings (0.5 uV) around the printed trip gave its shift against the old step at tt sample 1 and at ss_hot sample 5.
+
+| lever on one search step | iterations at tt | trip shift at tt, hi and lo | trip shift at ss_hot, hi and lo |
+|---|---|---|---|
+| none (old step) | 1981 | 0 | 0 |
+| KLU | 2004 | not run | 0 and 0 |
+| trap | 1833 | -84 and +29 uV | not run |
+| maximum step 2 ns | 1661 | -11 and -19 uV | -11 and -1 uV |
+| maximum step 20 ns | 1285 | +4 and -7 uV | +68 and +20 uV |
+| reltol 1e-3, maximum step 20 ns | 803 | -36 and -99 uV | not run |
+| hold after the VCM strobe cut to 20 ns | 1628 | -10 and -5 uV | -8 and -7 uV |
+| the same with a maximum step of 2 ns | 1416 | not run | -31 and -6 uV |
+| start at the operating point, strobe 2 ns later | 530 to 600 | -80 and -40 uV | not run |
+| start at the operating point with the clock at 0.4 VDD, then 166 ns of reset, maximum step 20 ns | 890 | +19 and +8 uV | at least +97 and +51 uV |
+| start at the operating point, 0.1 ns clock pulse, then 166 ns of reset | 1183 | -9 and -9 uV | +58 and -11 uV |
+
+KLU changes nothing, and trap and reltol 1e-3 move a trip by up to 0.1 mV at tt. A 20 ns maximum step keeps tt but moves the hi trip at ss_hot by 68 uV. In the kickback run at tt sample 1 it also turns the held current from 1.04 into 1.39 nA and the kickback of the hi comparator from 2.792 into 2.760 mV, and in the decision run decision_hi_ns from 1.2924 into 1.2838 ns. Those two runs therefore keep the old settings, and they are 2 of the 13 runs. The row for the start 2 ns before the strobe had the SR latches preset by a nodeset. Without it the latches are still at their metastable operating point when the strobe comes, and at reltol 1e-3 such a step fired the hi comparator of tt sample 1 25 mV below its trip. A nodeset changes the operating point of the other runs too, and with it the held current (1.04 into 1.42 nA).
+
+The starts at the operating point miss at ss_hot mostly because the tail is wrong at the strobe. Probed at the strobe at ss_hot sample 5, the tail of the hi comparator is at 561.44 mV in the old step and with the 20 ns hold, and at 562.2 mV after the 0.4 VDD start or the clock pulse, where the trip moves about 85 uV per mV of tail. In the old step the VCM strobe decides, the drains and the tail go to 0 V, and the tail then charges through the input pair for the 166 ns of reset. Without that decision it starts from 20 mV or more and ends 0.7 to 0.8 mV high. The 0.4 VDD start also leaves the tap 31 uV higher, since no decision kicks the reference hold before it reconnects. A faithful step therefore needs the VCM decision, its reset and a step of about 2 ns or less through the reset, which costs some 1400 iterations. A single transient that strobes many times needs the same events before every decision and saves only the operating point, 4 % of a step, so we did not build it. A bracket of +-32 mV saves one of the 13 runs.
+
+We ran two whole candidates on samples 1 to 5 at every corner. The first runs all 11 halvings from the 0.4 VDD start. The second runs the halvings that way and then decides the two edges of the grid step on the old timeline, moving outwards until one edge fires and the other does not. The old deck ran beside the first candidate and the second candidate beside a slower variant of itself, so the second's times read high. Side by side with the old deck it took 21.9 s against 33.3 s at tt sample 1 and 29.6 s against 34.3 s at ss_cold sample 1, where it needed four edge runs.
+
+| deck, direct runs | tt | ss_hot | ss_cold | ff_cold | largest trip difference |
+|---|---|---|---|---|---|
+| old, samples 1 and 2 | 28.3 to 28.9 s | 25.8 to 25.9 s | 31.1 to 34.5 s | 26.4 to 31.0 s | |
+| 0.4 VDD start for all halvings | 9.6 to 14.7 s | 10.5 to 14.8 s | 13.0 to 18.7 s | 10.0 to 15.2 s | 0.125 mV (ss_hot sample 5) |
+| the same, then both edges on the old timeline | 18.0 to 25.5 s | 19.7 to 27.4 s | 25.1 to 33.8 s | 20.5 to 26.6 s | 0.0625 mV |
+
+Where a trip moved by one grid step, kickback moved by up to 0.18 mV and decision time by up to 16 ps, which is the resolution that the trip's grid gives those figures. The old trips are themselves fixed only to a few microvolts near a grid edge. At tt sample 3 the hi comparator at 618.938 mV did not fire with the lo comparator at 487.188 mV, as in the old search, and fired with lo at 487.125 mV, since both comparators share the ladder and VCM. A search that pairs the two levels differently can move a trip by one grid step whatever it simulates.
+
+We keep the bench as it is. No form of the search that we found comes near 15 s a sample while the trips stay within 0.1 mV of the old ones, and the candidate that passes saves a factor of 1.2 to 1.5 for a two-stage search. The comparator's share of the CI budget stays open.
+
 ## Simulation set-up
 
 ### The whole-converter deck ran for hours
@@ -102,7 +138,90 @@ With 120 kOhm and 130 fF the timeout came 12.8 ns after the strobe at tt. The ca
 The settle bench drives VIN 245 mV above VCM, so every stage-1 decision is +1 and the ideal A4 residue is 16 (VIN - VCM) - 15 Vref = 170 mV. With single-finger 10 um transmission gates on the top plates, A4 ended 17.4 mV high, which is 2.2 LSB at the input. Each amplification after A1 added about 2.1 mV, A1 only 0.3 mV. The kit's model gives a single wide finger too little conduction and too much channel charge, so the transmission gates are now split into fingers of at most 2.5 um. A4 then ends 9.3 mV high, 1.2 LSB at the input (settle at tt, ``shift_lsb``), which is about the 1 LSB that the redundancy budget allows for all fixed shifts together. We also tried PMOS 1.5 times wider than NMOS on the top-plate switches, to balance their channel charge at VCM. The shift grew to 1.8 LSB, so that change was not kept.
 
 ### Residue settling at ff_cold
-After the transmission gates were split into fingers, the settle bench misses the 300 uV limit at ff_cold: A1 is 397 uV from its settled value 150 ns after the edge (A4 319 uV, F1 102 uV). The other corners are far inside (tt 34 uV, ss_hot 69 uV, ss_cold 44 uV). We first took the error for a slow tail from ota1's cascode gate lines. The review of the first whole converter plotted the same waveforms and does not support that reading, since the gate lines are within 30 uV of final by 300 ns. By its reading about 310 uV of the 397 uV is hold droop. Gate tunnelling through the thin-oxide NMOS of the closed switches on X leaks about 0.67 nA at ff_cold, OUT1 droops 0.37 mV/us, and the bench compares with the end of a 1 us stretched phase. Another 87 uV is left by a ring of Q about 4.3 in A1. The bench must take its error against a leak-free value and the OTA's mode must be fixed (design review, cases 16 and 17). No attempt on this row has been recorded yet, and it stays in signoff/pending with its figure.
+After the transmission gates were split into fingers, the settle bench missed the 300 uV limit at ff_cold: A1 was 397 uV from its settled value 150 ns after the edge (A4 319 uV, F1 102 uV), while the other corners were far inside (tt 34 uV, ss_hot 69 uV, ss_cold 44 uV). We first took the error for a slow tail from ota1's cascode gate lines. That reading was wrong. The review of the first whole converter plotted the same waveforms, the gate lines are within 30 uV of final by 300 ns, and most of the error was hold droop. Gate tunnelling through the thin-oxide NMOS of the closed switches on X leaks about 0.67 nA at ff_cold, OUT1 droops 0.37 mV/us, and the bench compared with the end of a 1 us stretched phase. The rest was a ring of Q about 4.3 in A1. The next two notes give the fixes: the bench now takes its error against a leak-free value, and the OTA's mode is gone.
+
+### Settling apart from hold droop
+The settle bench writes OUT1 and the VCM pin, and addicyc.settle fits a line to the last 600 ns of each stretched phase (400 to 998 ns after its edge), where only droop is left. At ff_cold the line fits that part within 1 uV. The slope is the droop of the phase, and the line at the phase's edge is the leak-free value. err_uv is the distance of OUT1 at 150 ns from that value, so droop inside the first 150 ns still counts. The fixed shift is now taken from the leak-free value of A4. The ring's Q of each phase comes from the extrema of OUT1 about the line. They are read once the error stays below a tenth of its largest value, past slewing and the switches' kick at the edge, from the largest extremum left, for as long as they alternate, shrink and stay evenly spaced. Their decay gives the damping and their spacing the ring frequency. A pole pair of Q below about 0.65 leaves fewer than three such extrema above 5 uV, and the bench then prints 0.5. Stretched phases also carry disturbances of 100 to 250 uV some 40 to 90 ns after the edge, at every corner, from the early falling clock edge of the stretch and the activity of stage 2. They neither alternate nor decay as a ring, and they end the reading.
+
+Read this way, the runs of the OTA before this work (`signoff sim signoff/addicyc.toml settle`, schematic with the estimated wire loads of s1_caps) gave:
+
+| corner | err_uv A1, F1, A4 | droop uV/us A1, F1, A4 | ring Q A1, F1, A4 | old err_uv |
+|---|---|---|---|---|
+| tt | 12.9, 32.2, 16.9 | -46.8, -20.2, -46.7 | 2.67, 1.76, 1.62 | 33.8 |
+| ff_cold | 31.7, 56.4, 46.0 | -366, -158, -366 | 4.36, 1.85, 3.81 | 397 |
+
+So the 397 uV at ff_cold were 366 uV/us of droop over most of a microsecond and 32 uV of settling in A1. The rings of Q 4.4 at ff_cold and 2.7 at tt in A1 are the ones the review saw.
+
+### Stability in every configuration
+The ota1 bench used to load the OTA only as in A4, with a stand-in comparator load, and read only the first 0 dB crossing. It now builds the stage-1 loop once for each configuration, each with its own bias instance and the real blocks as load: s1_caps, both comparator selects with their 216 fF holds, and stage 2 (s2_caps, ota2 and its selects). The switch states follow the controller's phase table. The configurations are sampling, A1 to A3, the first half of A4 with stage 2 sampling OUT1, and feedback with the holds on OUT1, each at 0.30, 0.55 and 0.80 V output where the phase lets the output move. Each loop has a Tian probe at the OTA output and a second one that breaks vbcn at ota1's cascode gates. addicyc.loop reads every 0 dB crossing and the phase margin at each, the gain margin at every phase crossover above the first crossing, and the highest loop gain beyond twice that crossing. The locked ota1.pm_deg is the A4 loop at mid-scale. The project rows hold the worst margin of all loops at 55 degrees or more, the gain margin at 10 dB or more, one crossing in every loop, and the vbcn loop 10 dB below unity. The holds float behind open switches in the amplification loops, and the operating point at 0.30 V failed until the deck got rshunt (1 TOhm). The runs below also had the second half of A4, with every hold on OUT1 as well. Its margin was above the first half's at every corner, so the bench leaves it out.
+
+With the OTA as it was, the bench gave these worst loops (`signoff sim signoff/addicyc.toml ota1` at each corner, schematic with the estimated wire loads of s1_caps):
+
+| corner | worst margin | its crossing | worst gain margin | A4 loop | vbcn loop peak |
+|---|---|---|---|---|---|
+| tt | 57.1 deg (A1 to A3, 0.80 V) | 28.3 MHz | 7.9 dB | 67.0 deg | -24.8 dB |
+| ss_hot | 67.3 deg (A1 to A3, 0.55 V) | 20.9 MHz | 21.1 dB | 73.4 deg | -27.1 dB |
+| ss_cold | 78.0 deg (A1 to A3, 0.80 V) | 25.8 MHz | 6.4 dB | 84.6 deg | -30.2 dB |
+| ff_cold | 44.9 deg (A1 to A3, 0.30 V) | 38.1 MHz | 3.7 dB | 59.4 deg | -20.8 dB |
+
+At tt the loop gain of A1 to A3 fell in phase from -123 degrees at its 28 MHz crossing to -192 degrees at 60 MHz, with a notch at 80 MHz and the gain rising again above it. That is a pole pair with a zero pair beside it, inside the OTA. The vbcn loop stayed 21 dB or more below unity at every corner, so the shared cascode line is not the cause. We tried these changes on six loops (sampling, A1 to A3 at 0.30 and 0.80 V, both halves of A4 at 0.55 V, feedback at 0.30 and 0.80 V) with the same deck, at ss_hot for gain and ff_cold for stability:
+
+| ota1 change | worst margin at ff_cold | gain margin at ff_cold | gain at 0.55 V, ss_hot |
+|---|---|---|---|
+| none | 44.9 deg | 3.7 dB | 66.97 dB |
+| ncas1 and ncas2 18 um / 2 um | 57.9 deg | 15.0 dB | 65.61 dB |
+| both 24 um / 3 um | 54.1 deg | 9.7 dB | 66.37 dB |
+| both 12 um / 4 um | 50.5 deg | 8.5 dB | 63.66 dB |
+| both 18 um / 4 um | 49.9 deg | 6.3 dB | 66.22 dB |
+| both 18 um / 2 um, input pair at 2 um | 60.6 deg | 14.1 dB | 65.10 dB |
+| ncas1 alone 18 um / 2 um | 49.9 deg | 26.9 dB | 67.00 dB |
+| ncas1 alone 9 um / 1 um | 48.5 deg | 27.2 dB | 67.10 dB |
+| ncas1 18 um / 2 um, ncas2 24 um / 3 um | 54.0 deg | 16.0 dB | 66.41 dB |
+| the same with 0.4 pF on OUT1 | 59.8 deg | 16.8 dB | 66.41 dB |
+| ncas1 alone 18 um / 2 um, sinks 6 um / 1.33 um | 53.4 deg | 14.8 dB | 66.47 dB |
+| ncas1 alone 18 um / 2 um, 0.6 pF on OUT1 | 57.7 deg | 29.6 dB | 67.00 dB |
+| ncas1 alone 18 um / 2 um, 0.9 pF on OUT1 | 59.2 deg | 30.7 dB | 67.00 dB |
+
+Shrinking both cascodes of the mirror removes the pole pair but costs gain, since ncas2's intrinsic gain sets the NMOS half of the output resistance. ncas1 does not load the output. Its source node sits inside the local loop of the low-voltage cascode mirror, with the 144 um2 gate of the 4 um device on it, and that loop made the pole pair. Shrinking ncas1 alone to 18 um / 2 um, at the same W/L so that sink1 and sink2 keep equal drain voltages, lifted the gain margin at ff_cold from 3.7 to 27 dB and kept the gain at ss_hot. The margin left at ff_cold came from the remaining cascode poles with the crossover at 30 MHz. One 1 pF unit on OUT1 brings that crossover down to about 20 MHz, and ota1 now has both changes. With the bench as it now stands but the second half of A4 still in, and the extracted s1_caps:
+
+| corner | worst margin | its crossing | worst gain margin | A4 loop | vbcn loop peak | gain at 0.30, 0.55, 0.80 V |
+|---|---|---|---|---|---|---|
+| tt | 66.5 deg (feedback, 0.55 V) | 15.4 MHz | 27.2 dB | 72.4 deg | -37.5 dB | 66.6, 70.9, 67.9 dB |
+| ss_hot | 71.9 deg (sampling) | 13.0 MHz | 19.2 dB | 77.4 deg | -32.0 dB | 55.6, 67.0, 45.6 dB |
+| ss_cold | 72.3 deg (sampling) | 13.6 MHz | 16.5 dB | 80.2 deg | -45.6 dB | 68.5, 68.8, 64.3 dB |
+| ff_cold | 60.4 deg (feedback, 0.30 V) | 19.6 MHz | 25.8 dB | 67.6 deg | -38.4 dB | 73.8, 74.5, 73.4 dB |
+
+Every loop crosses 0 dB once at every corner. The gain at mid-scale is unchanged, 66.997 dB at ss_hot, which is 3 mdB short of the 1 dB margin the plan asks above the 66 dB limit. The gain at the residue rails is not fixed by this (next note). The settle bench with this OTA, the extracted s1_caps and the reading above:
+
+| corner | err_uv A1, F1, A4 | droop uV/us A1, F1, A4 | ring Q, every phase | shift_lsb |
+|---|---|---|---|---|
+| tt | 74.2, 25.8, 20.2 | -47.9, -20.4, -47.4 | 0.5 | 0.85 |
+| ss_hot | 100.3, 21.5, 0.8 | -70.4, -33.3, -69.4 | 0.5 | -0.17 |
+| ss_cold | 153.7, 59.6, 11.4 | -1.4, -0.1, 0.6 | 0.5 | -0.27 |
+| ff_cold | 97.0, 59.2, 71.4 | -364, -157, -364 | 0.5 | 1.43 |
+
+residue_settling is met at every corner on the schematic, and no phase rings at any corner. A1 settles later than before, since the 1 pF unit slows its slewing, and at ss_cold its error of 153.7 uV is 3.7 uV above the 150 uV that we design for on the schematic, to leave room for the extraction of ota1. These runs printed the first form of the ring reading (from the end of slewing, with no rule on growth or spacing), which took the stretch disturbances for rings of Q 1.3 to 1.8 at tt, ss_hot and ff_cold. The table gives the form now committed, run by `python3 -m addicyc.settle` on the same waveforms.
+
+### Gain at the residue rails
+At ss_hot ota1 gives 55.6 dB at 0.30 V and 45.6 dB at 0.80 V output, against 67 dB at mid-scale, and the project rows ota1_gain_low_rail and ota1_gain_high_rail ask for 60 dB. At 1.08 V the swing leaves about 0.28 V above 0.80 V for the folding source and the PMOS cascode and 0.30 V below 0.30 V for the sink and the NMOS cascode, about 0.14 V each, which is at the edge of saturation in weak inversion at 85 C (4 kT/q is 0.12 V). None of the changes above was aimed at this and none moved it by more than 3 dB. Re-biasing the stacks (the shift resistors of the bias and the replica densities, shared with ota2) has no recorded attempt yet, and both rows stay in signoff/pending with their figures.
+
+### Stage-1 capacitors drawn
+The layout of s1_caps is drawn by layout/s1_caps.py from the kit's PCells, and `make layout` writes it to build/layout/s1_caps.gds. The four 1 pF units sit in the middle of a 4 x 4 array of equal units on a 32 um pitch, C1a and C1b on one diagonal and the two halves of C2 on the other. The twelve dummies around them have both plates on vss, so LVS drops them as shorted. A TopMetal1 strap in the middle channel joins the top plates of C2a and C2b to X, and a TopMetal2 bridge over that strap joins C1a and C1b. Each core unit has one top-plate strap beside one edge of its bottom plate, so the stray capacitance from each bottom plate to the summing side is alike. The sixteen transmission gates stand in one row under the array with the finger counts that the tgate subcircuit computes, NMOS over a substrate tie and PMOS under a well tie, and reach a channel of Metal3 tracks through Metal2 risers. doc/s1_caps_layout.png shows the layout.
+
+The row cap_ratio of signoff/s1_caps.toml measures C2 / (C1a + C1b) on the extracted netlist in the amplification phase, from the AC charge that OUT and VRP each push into X while X is held. Its limits are 0.998 and 1.002. An error e of the ratio moves each stage-1 residue by up to 0.75 e VREF, and the four amplifications together move the converted input by at most 0.7 e VREF, which is 3.6 LSB for 1 % (VREF is 250 mV, 512 LSB). A 0.2 % error thus stays under 0.75 LSB of the 2 LSB that dc_inputs allows. The first layout had no strap beside C1a, whose bottom plate then had 0.9 fF less to the summing side than each other unit, and gave 1.00103 at tt and 1.00114 at ff_cold. With that strap, `signoff run signoff/s1_caps.toml -j 1` gave these figures, in 39 s of wall time on one core:
+
+| check | result | view |
+|---|---|---|
+| DRC, the kit's KLayout decks | no violation | layout |
+| LVS | 36 devices and 28 ports match | layout against schematic |
+| C2 / (C1a + C1b) at tt, ss_hot, ss_cold, ff_cold | 1.00056, 1.00052, 1.00052, 1.00062 | extracted |
+| C2 / (C1a + C1b) at tt (`signoff sim ... --schematic`) | 1.00000 | schematic |
+| area | 20965 um2 | layout |
+| wiring capacitance | 340.5 fF | extracted |
+
+The remaining 0.06 % is mostly the 1.95 fF from OUT to X through the sampling switch xsh and its risers, against 0.34 fF from VRP to the summing side. It is part of the feedback capacitance in the converter as well.
+
+The schematic lost its estimated wire loads on X, top1, bot2, bot1a and bot1b (20, 20, 15, 15 and 15 fF), since LVS refuses ideal elements. The extracted netlist has 47.5, 44.6, 64.8, 48.4 and 44.7 fF of wiring on those nets, counted to every other net, most of it from the Metal5 bottom plates and the switches' gates. s1_caps therefore has its layout key in signoff/addicyc.toml as well, ahead of ota1, and every bench of the converter that holds it (ota1, settle, convert and powerdown) simulates its extraction. `make test` builds the layout first.
 
 ## CI
 
