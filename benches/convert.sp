@@ -99,7 +99,11 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 * The step is held to 1 ns. Longer steps across the end of a phase gap,
 * where every switch of the next phase closes at once, were seen to end
 * in "timestep too small" at ss_cold.
-.option method=gear rshunt=1e12
+* Trapezoidal integration with the KLU solver takes 18 % fewer Newton
+* iterations than gear and stays closer to a reltol = 1e-4 run (design
+* notes, "Compact phase driver and decode").
+.option method=trap rshunt=1e12
+.option klu
 .csparam tstop = {tstop}
 
 .control

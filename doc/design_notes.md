@@ -4,7 +4,7 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 ## Run time
 
-The convert deck runs 21 us of the whole converter, 922 transistors at first and about 860 now, with the controller co-simulated. At tt it took 39.5 min on one thread while eight other ngspice runs shared the 8 cores. The plan allows 12 min a corner.
+The convert deck runs 21 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and has 638 now. At tt it took 39.5 min on one thread while eight other ngspice runs shared the 8 cores. The plan allows 12 min a corner.
 
 The last CI run (fresh clone of commit 86bb434, `.ci/run` with an empty HOME, nothing else running) took 65.4 min of wall time and 362 CPU minutes of user time, as `.ci/run` now prints at its end. The run of 9195229 had taken 305 CPU minutes with ss_cold stopping after 46 min, and the run of 9cb060f 304. The whole of CI is over its budget of 200 CPU minutes and 30 minutes of wall time, and the convert deck is the cause. The times below are wall times of each run, from the start of its deck to the end of its log:
 
@@ -17,7 +17,7 @@ The last CI run (fresh clone of commit 86bb434, `.ci/run` with an empty HOME, no
 | decode | 4 | 0.9 to 1.1 |
 | startup, ota1, ota2 | 12 | at most 0.4 |
 
-Most of the convert deck's time goes into the kit's digital cells (about two thirds of the devices) and into the truncation tolerance of 1 that the event devices force.
+Most of the convert deck's time went into the kit's digital cells (596 of the 808 devices) and into the truncation tolerance of 1 that the event devices force. The section "Compact phase driver and decode" records what the rewritten logic and trapezoidal integration gained.
 
 The clock breakpoints and the 1 ns maximum step (below) were measured with `.option acct` at tt on the usual inputs, each run directly in ngspice. About nine other runs shared the 8 cores during the first two runs and six to one during the third, so the analysis times compare poorly and the Newton iterations are the better measure. The codes were identical in all three, and power moved from 120.101 to 120.110 uW with the breakpoints. The 1 ns step adds 6 % of Newton iterations.
 
@@ -75,7 +75,7 @@ With the truncation tolerance at 7, and again at 3, the settle bench showed a ki
 Icarus cannot be started twice in one ngspice process ("This VVP simulation has already run and can not be reused"). A second `tran` after `reset`, or a second d_cosim instance, gets a controller with no ports. The settle bench therefore takes its settled reference from one run: the clock skips five edges after the edges that start A1, F1 and A4, and the end of each stretched phase gives the value the 150 ns point is compared with. Decks keep their analysis inside `.control` (lengths come in through `.csparam`), because a `.tran` card in a batch deck is run a second time after the control section.
 
 ### Decision flip-flops replaced by latches
-The first decode used three kit flip-flops a stage. The digital cells were 69 % of the 922 transistors, and each Newton iteration cost about 7 ms. Each decision is now held by a kit latch (sg13g2_dlhq_1) that is open from the strobe until done, which removes 120 transistors and the reset pulse the flip-flops needed.
+The first decode used three kit flip-flops a stage. The digital cells were 69 % of the 922 transistors, and each Newton iteration cost about 7 ms. Each decision was then held by a kit latch (sg13g2_dlhq_1) that is open from the strobe until done, which removed 120 transistors and the reset pulse the flip-flops needed. The compact decode holds it in a latch of its own ("Compact phase driver and decode").
 
 ### The step collapsed at a clock edge
 With the tolerance at 1 the settle bench stopped at 2.1003 us and the convert deck once at 1.6003 us, both 0.3 ns into an A1-to-F1 clock edge, with "timestep too small" and no node named. The circuit had many inner nodes of off transistor stacks with no DC path. `rshunt=1e12` (1 TOhm from every node to ground) and a 0.5 ns maximum step each let the same deck run through. rshunt alone did not last: the settle bench at ff_cold then stopped the same way at 4.8503 us. The settle and powerdown decks now run with reltol = 1e-4 as well as rshunt, which costs about a third more time (settle at tt, 3.9 to 5.2 min). The convert deck cannot: at reltol = 1e-4 all four corners ran past 60 min. It keeps the default reltol with rshunt, and its clock and PD now come through 50 Ohm, as a bench source should. rshunt moves a held 150 fF comparator input by less than 5 uV over a conversion and the X node by far less.
@@ -127,10 +127,81 @@ Without the clock breakpoints the second set stopped at 17.6003 us at tt and at 
 ## Phase driver and decode
 
 ### A strobe reopened at the end of each decision phase
-The first phase driver strobed two delay cells (0.8 ns at tt, about 0.55 ns at ff_cold) after the edge, while the co-simulated controller moved its outputs 1 ns after the edge. At the end of a decision phase the strobe enable was therefore still high when the strobe window reopened. The pair was strobed again for a few hundred ps, the decision latches opened on a reset comparator, and A4's second phase lost d4 (OUT1 went from 0.737 V to 0.986 V in the settle bench). The strobe now comes three delay cells after the edge (1.2 ns at tt, 0.8 ns at ff_cold), and the benches give the controller a clock-to-output of 0.5 ns. This is a timing requirement on the controller, whose flow must keep its clock-to-output below the phase driver's three delay cells.
+The first phase driver strobed two delay cells (0.8 ns at tt, about 0.55 ns at ff_cold) after the edge, while the co-simulated controller moved its outputs 1 ns after the edge. At the end of a decision phase the strobe enable was therefore still high when the strobe window reopened. The pair was strobed again for a few hundred ps, the decision latches opened on a reset comparator, and A4's second phase lost d4 (OUT1 went from 0.737 V to 0.986 V in the settle bench). The strobe then came three delay cells after the edge (1.2 ns at tt, 0.8 ns at ff_cold), and the benches give the controller a clock-to-output of 0.5 ns. The compact phase driver makes the same delay with an RC (1.2 ns at tt, 0.9 ns at ff_cold, next section). This is a timing requirement on the controller, whose flow must keep its clock-to-output below the strobe delay at ff_cold.
 
 ### The decision timeout was 12.8 ns
-With 120 kOhm and 130 fF the timeout came 12.8 ns after the strobe at tt. The capacitor is now 100 fF. The decode bench measures 8.9 ns at tt, 10.8 ns at ss_hot, 11.3 ns at ss_cold and 7.3 ns at ff_cold from the strobe to done.
+With 120 kOhm and 130 fF the timeout came 12.8 ns after the strobe at tt. The capacitor is now 100 fF. The decode bench measured 8.9 ns at tt, 10.8 ns at ss_hot, 11.3 ns at ss_cold and 7.3 ns at ff_cold from the strobe to done with the kit cells, and measures 9.0 ns at tt, 11.6 ns at ss_cold and 7.3 ns at ff_cold with the compact logic.
+
+## Compact phase driver and decode
+
+The kit's digital cells in the phase driver, the switch drivers and the two decodes were 524 of the 808 transistors of the convert deck, and the comparators' SR latches another 72. In the excerpt of the deck below, device evaluation took 516 s of the 590 s of analysis time. We rewrote the three blocks as static CMOS gates of sg13_lv transistors, each sized for its load, and kept every function and timing relation of the kit-cell version. The comparators were left as they are.
+
+| block | kit cells | compact | what changed |
+|---|---|---|---|
+| clock gate, synchroniser, edge timing | 152 | 78 | latch of two AOI21 gates in place of lgcp_1, three set-reset latches in place of two dfrbpq_1 and the tie cell, an RC strobe delay in place of three dlygate4sd3_1, one inverter after each RC, no buffer on the timeout |
+| switch drivers, two | 128 | 120 | the same NAND and inverter pairs, the tracking NOR fed with a shared blanking signal |
+| decode, two | 244 | 156 | one AOI22 for done, a latch with the fired gate in its input stage in place of and2_1 and dlhq_1, a NAND3 for the reference enable, a NOR or NAND and an inverter for each reference switch |
+| whole convert deck | 808 | 638 | |
+
+### Timing relations kept
+The clock gate still passes PD only while CLK is low, and the controller is still released at the second gated edge, so the first sample is taken at its fourth edge. The top-plate blanking starts one gate after the gated clock and ends with the gap, the bottom-plate blanking starts at the strobe delay, and the decision latches are open only from the strobe to done. The strobe delay is now an RC on rppd and cap_cmim like the gap and the timeout, since an RC spreads less over the corners than gate delays. We set the three resistors so that the edges fall where the kit cells put them at tt. The decode bench gave these times after the gated clock crosses VDD/2, measured by a copy of its deck with more measures, run in ngspice in the run folder of each `signoff sim` run:
+
+| corner | logic | gated clock after the clock pin edge starts | strobe | end of the gap | timeout (tmo) | done | timeout_ns |
+|---|---|---|---|---|---|---|---|
+| tt | kit cells | 0.79 ns | 1.25 ns | 7.07 ns | 9.87 ns | 10.12 ns | 8.87 |
+| tt | compact | 0.77 ns | 1.20 ns | 6.91 ns | 9.75 ns | 10.23 ns | 9.02 |
+| ff_cold | kit cells | 0.62 ns | 0.85 ns | 5.56 ns | 7.94 ns | 8.17 ns | 7.32 |
+| ff_cold | compact | 0.68 ns | 0.89 ns | 5.36 ns | 7.89 ns | 8.19 ns | 7.31 |
+| ss_cold | kit cells | 0.95 ns | 1.73 ns | 9.44 ns | 12.76 ns | 13.06 ns | 11.33 |
+| ss_cold | compact | 0.95 ns | 1.90 ns | 9.75 ns | 12.47 ns | 13.48 ns | 11.56 |
+
+The strobe stays above the controller's 0.5 ns clock-to-output at ff_cold with 0.39 ns to spare, against 0.35 ns before. Our first gated clock came 0.14 ns later than the kit's at ss_cold, after the decode bench's fixed 1 ns controller delay, and the bench strobed its pair for 0.3 ns at the edge. A stronger NAND and inverter in the clock gate bring it back to the kit's timing.
+
+### A closed latch flipped when one time step spanned its closing
+The first compact decision latch had a clocked keeper. In the decode bench at tt, which runs with ngspice's truncation tolerance of 7, one 0.28 ns step spanned the latch's closing and the latch came out fired, so a late decision reached the references (late_fired = 3). With the step held to 10 ps the same circuit held its state, so the flip was numerical, as with the kit latch in "Closed latches flipped in one time step". The latch now has a weak keeper that is always on (0.42 um / 1 um), which its input stack overrides, so no step can close it without a holding path already in place. The input stack then settled only about 0.1 ns after ready, while done came four gates later, and the early decision was lost. Two long-channel inverters in done restore the setup time, 0.42 ns from the settled decision to the latch's closing at tt in a copy of the decode deck with more measures.
+
+### Levers on a 3.5 us excerpt
+We profiled an excerpt of the convert deck: the same deck ending at 3.5 us, with OUT1, the decisions and the strobes written out and `rusage all` after the transient. It holds the wake-up and the first conversion up to d5. Each run went through `signoff sim` at tt on the schematic, while other ngspice runs shared the 8 cores (load average 5 to 11), so the Newton iterations compare better than the analysis times. The tight reference of each circuit ran with reltol = 1e-4. The check compares OUT1 at the start of every clock pin edge, the end of each phase, and the latched decisions there:
+
+| excerpt run | logic | method | accepted points | rejected points | Newton iterations | analysis time | largest OUT1 difference from the tight run of the same logic | decisions |
+|---|---|---|---|---|---|---|---|---|
+| tight reference | kit cells | gear, reltol = 1e-4 | 20836 | 7553 | 97074 | 1066 s | | |
+| the deck before this change | kit cells | gear | 10995 | 2663 | 50897 | 590 s | 0.164 mV | identical |
+| trap with KLU | kit cells | trap, KLU | 8832 | 1679 | 40612 | 531 s | 0.121 mV | identical |
+| tight reference | compact | gear, reltol = 1e-4 | 15794 | 5029 | 70393 | 772 s | | identical to the kit cells |
+| compact logic | compact | gear | 9195 | 1784 | 38567 | 446 s | 0.103 mV | identical |
+| compact logic with trap and KLU | compact | trap, KLU | 7684 | 1091 | 31525 | 344 s | 0.032 mV | identical |
+
+The compact logic takes 24 % fewer Newton iterations than the kit cells, and trapezoidal integration with KLU a further 18 %, 38 % in all. The analysis time falls from 590 s to 344 s. No decision differed and no latch output changed while its strobe was low in any run. Only trap with KLU on the compact logic stays within 0.1 mV of its tight reference at every phase end, and the deck before this change is 0.164 mV off its own. `.option klu` is accepted by ngspice 45, which then reports KLU as its solver.
+
+The compact logic is itself a small change of the circuit. Its tight reference ends A4 0.43 mV lower in OUT1 than the tight reference of the kit cells, with every decision the same. The difference starts in F1 (0.03 mV) and doubles with each amplification, so it is a change of the charge on X when a top-plate switch opens, about 27 uV at the input or 0.06 LSB. The top-plate drivers keep the kit's nand2_1 and inv_1 strengths, and we have not found which edge moved.
+
+### The whole converter
+The convert deck now runs trap with KLU on the compact logic. These runs went through `signoff sim` on the schematic, three at a time with other work on the machine:
+
+| run | logic and method | minutes | dc_err_lsb | wake_err_lsb | wake_code_us | codes |
+|---|---|---|---|---|---|---|
+| tt, usual inputs | kit cells, gear (the deck before this change) | 65.9 | 0 | 0 | 4.0069 | 701, 3, 148, 294, 439, 585, 730, 876, 1022 |
+| tt, usual inputs | compact, trap with KLU | 34.9 | 0 | 0 | 4.0069 | 701, 3, 148, 294, 439, 585, 730, 876, 1022 |
+| tt, second set (`make convert-edges`) | compact, trap with KLU | 34.9 | 0 | 0 | 4.0069 | 386, 2, 384, 385, 512, 640, 641, 1001, 1023 |
+| ff_cold, usual inputs | compact, trap with KLU | 37.4 | 0.43 | 0.69 | 4.0068 | 701, 3, 148, 294, 439, 586, 731, 877, 1023 |
+
+The minutes are wall time from the start of each deck to the end of its data, with ngspice on one thread and using about nine tenths of a core. At tt both sets of inputs give the codes that the kit cells gave with gear, here and in "Two sets of DC inputs". Supply power at tt fell from 120.1 to 117.7 uW. At ff_cold three codes of the usual set moved down by one against the run in "Two sets of DC inputs" (702 to 701, 149 to 148 and 440 to 439), and dc_err_lsb went from 0.86 to 0.43 and wake_err_lsb from 0.32 to 0.69. These inputs sit almost on a code transition at ff_cold ("The step collapsed 0.3 ns into a clock edge"), where the 0.06 LSB that the compact logic moves at tt is enough to pick the other code. We have no tight reference at ff_cold to say which is nearer the truth. The second set was not run at ff_cold, ss_hot or ss_cold with this change, so it is not yet shown to run through everywhere.
+
+The deck now takes about 35 min a corner against 66 min, 1.9 times faster, and is still about three times over the 12 min the plan allows. In the excerpts the time per Newton iteration hardly fell with 170 fewer transistors, so the evaluation of the remaining devices and the number of iterations set the cost from here.
+
+The benches that hold these blocks still meet their rows with the compact logic:
+
+| bench | corner | figure | kit cells | compact |
+|---|---|---|---|---|
+| decode | tt | late_fired, early_fired, timeout_ns | 0, 1, 8.87 | 0, 1, 9.02 |
+| decode | ff_cold | late_fired, early_fired, timeout_ns | 0, 1, 7.32 | 0, 1, 7.31 |
+| decode | ss_cold | late_fired, early_fired, timeout_ns | 0, 1, 11.33 | 0, 1, 11.56 |
+| powerdown | tt | idd_ua | 0.252 (CI run of 86bb434) | 0.076 |
+| startup | tt | settle_us, ramp_settle_us | holds none of these blocks | 0.292, 0.317 |
+| settle | tt | err_uv | 34 (CI run of 86bb434) | 33.9 |
+
+The kit-cell decode figures come from `signoff sim` runs of commit e878268 on the schematic, the compact ones from this change. We take the lower power-down current to come from the fewer and smaller gates that switch with the clock and leak while PD is held.
 
 ## Stage 1
 
