@@ -201,7 +201,7 @@ The benches that hold these blocks still meet their rows with the compact logic:
 | startup | tt | settle_us, ramp_settle_us | holds none of these blocks | 0.292, 0.317 |
 | settle | tt | err_uv | 34 (CI run of 86bb434) | 33.9 |
 
-The kit-cell decode figures come from `signoff sim` runs of commit e878268 on the schematic, the compact ones from this change. We take the lower power-down current to come from the fewer and smaller gates that switch with the clock and leak while PD is held.
+The kit-cell decode figures come from `signoff sim` runs of commit e878268 on the schematic, the compact ones from this change. Both settle figures are read the old way, against the end of the stretched phase (see "Settling apart from hold droop"), with the OTA before its mirror was changed. We take the lower power-down current to come from the fewer and smaller gates that switch with the clock and leak while PD is held.
 
 ## Stage 1
 
