@@ -294,6 +294,83 @@ The remaining 0.06 % is mostly the 1.95 fF from OUT to X through the sampling sw
 
 The schematic lost its estimated wire loads on X, top1, bot2, bot1a and bot1b (20, 20, 15, 15 and 15 fF), since LVS refuses ideal elements. The extracted netlist has 47.5, 44.6, 64.8, 48.4 and 44.7 fF of wiring on those nets, counted to every other net, most of it from the Metal5 bottom plates and the switches' gates. s1_caps therefore has its layout key in signoff/addicyc.toml as well, ahead of ota1, and every bench of the converter that holds it (ota1, settle, convert and powerdown) simulates its extraction. `make test` builds the layout first.
 
+## Corners
+
+### Crossed corners
+The locked corners pair slow transistors with low supply, fast transistors with high supply and cold, and passives that follow the transistors. The specification's ranges also allow the crossings below, and we ran the shortest bench of each block once at each of them. signoff/crossed.toml includes the project's configuration and adds these four corners:
+
+| corner | transistors | VDD | temperature | passives (res, cap, hbt) |
+|---|---|---|---|---|
+| ff_hot_low | ff | 1.08 V | 85 C | bcs |
+| ss_cold_high | ss | 1.32 V | -40 C | wcs |
+| ff_cold_wcs | ff | 1.32 V | -40 C | wcs |
+| ss_hot_bcs | ss | 1.08 V | 85 C | bcs |
+
+Each run was `signoff sim signoff/crossed.toml BENCH --corner NAME -j 1 --out build/crossed/BENCH_NAME`, one ngspice thread each. The comparator ran with `--samples 0`, so its figures are one nominal sample and the row comparator_offset, which takes 3 sigma of 30 samples, was not judged by signoff. We compare its nominal offset_mv with the row's limits by hand. The ota1 and powerdown benches hold s1_caps and simulated its extraction with every other block as schematic. The startup, ota2, comparator and decode benches hold no s1_caps and are all schematic. These are single runs at crossed corners, not a sign-off. The rows, each from the run build/crossed/BENCH_CORNER of its bench:
+
+| row | limit | ff_hot_low | ss_cold_high | ff_cold_wcs | ss_hot_bcs |
+|---|---|---|---|---|---|
+| ota1_gain | at least 66 dB | 67.70 | 71.92 | 75.37 | 65.88, missed |
+| ota1_phase_margin | at least 55 deg | 66.24 | 75.11 | 72.06 | 73.41 |
+| ota1_margin_every_phase | at least 55 deg | 61.01 | 67.68 | 64.99 | 64.69 |
+| ota1_gain_margin | at least 10 dB | 23.85 | 28.88 | 27.90 | 16.29 |
+| ota1_one_crossing | at most 1 | 2, missed | 1 | 1 | 1 |
+| ota1_cascode_line | at most -10 dB | -44.77 | -45.63 | -42.88 | -26.15 |
+| ota1_gain_low_rail | at least 60 dB | 53.03, missed | 70.66 | 74.54 | 52.35, missed |
+| ota1_gain_high_rail | at least 60 dB | 38.23, missed | 71.51 | 74.60 | 42.57, missed |
+| ota2_phase_margin | at least 55 deg | 71.04 | 81.29 | 80.05 | 80.21 |
+| bias_startup | at most 0.5 us | 0.300 | 0.332 | 0.343 | 0.309 |
+| bias_ramp_startup | at most 0.5 us | 0.294 | 0.332 | 0.305 | 0.325 |
+| comparator_offset, nominal offset_mv | -50 to 50 mV | -0.22 | -0.22 | 0.22 | -0.28 |
+| late_decision | at most 0 | 0 | 0 | 0 | 0 |
+| early_decision | at least 1 | 1 | 1 | 1 | 1 |
+| power_down_current | at most 1 uA | 1.126, missed | 0.222 | 0.342 | 0.234 |
+
+Every run completed without an ngspice error. The bias started in every startup run, since no current ended below 0.1 uA. Both comparators resolved at every crossing, and the decode latched the early decision and blocked the late one. No block stopped working. Four rows were missed.
+
+ota1_gain, a locked row, is 65.88 dB at ss_hot_bcs, 0.12 dB under its limit. The same transistors with wcs passives gave 66.997 dB at ss_hot in Stage 1, Stability in every configuration. The bias current is set by the rppd degeneration resistor, which is lower with bcs. The startup runs show the core branch at 5.08 uA and ota1's supply at 86.7 uA at ss_hot_bcs, against 3.92 uA and 66.9 uA in a reference run at ss_hot (`signoff sim signoff/addicyc.toml startup --corner ss_hot -j 1 --out build/crossed/reference_startup_ss_hot`, schematic). We read the lost gain as the lower output resistance at about 30 % more current.
+
+ota1_one_crossing counts 2 at ff_hot_low. The three loops at 0.80 V output (A1 to A3, the first half of A4 and feedback) cross 0 dB a second time at 4.9 to 7.1 Hz, which the bench prints as their unity_mhz. In every loop but sampling, X has no DC path, and the return ratio falls at 20 dB per decade below a corner of about 180 Hz at ff_hot_low, against about 100 Hz at ff_cold_wcs, 20 Hz at ss_hot_bcs and 9 Hz at ss_cold_high. At ff_hot_low the OTA gives only 38.2 dB at 0.80 V, the return ratio of those loops has a plateau of 28.6 to 32.5 dB, and that fall takes it below 0 dB inside the sweep, which starts at 1 Hz. Their peak figures (28.7, 28.7 and 32.5 dB) are that plateau above the low crossing, not a resonance. Their main crossings are 13.7 to 15.3 MHz with 63.8 to 68.1 degrees of margin, read from the same return ratios with the bench's crossing reader, and the low crossings have 97 to 99 degrees. We take the fall for leakage at X, the gate tunnelling of the switches that Stage 1, Residue settling at ff_cold describes, but we have not traced it.
+
+ota1_gain_low_rail and ota1_gain_high_rail miss at both crossings with 1.08 V and 85 C, as they do at ss_hot, where they stand in the pending list. At ff_hot_low the high rail is 38.2 dB, 7.4 dB below ss_hot's 45.6 dB. The crossings at 1.32 V and -40 C meet both rows with more than 10 dB to spare.
+
+power_down_current is 1.126 uA at ff_hot_low. The specification gives this row at the typical corner alone, and we ran it here by naming the corner. The bench prints only the total supply current and the reference pins' 0.166 uA, so the log does not show which devices leak.
+
+The remaining figures of these runs follow. From the ota1 runs (build/crossed/ota1_CORNER, schematic with the extracted s1_caps), per loop, phase margin at the worst crossing, first crossing, gain margin and highest loop gain above twice the first crossing:
+
+| loop | ff_hot_low | ss_cold_high | ff_cold_wcs | ss_hot_bcs |
+|---|---|---|---|---|
+| sampling | 63.7 deg, 16.96 MHz, 23.9 dB, -8.4 dB | 78.3 deg, 14.84 MHz, 28.9 dB, -5.8 dB | 76.3 deg, 15.37 MHz, 27.9 dB, -6.2 dB | 64.7 deg, 18.55 MHz, 16.3 dB, -7.2 dB |
+| A1 to A3, 0.30 V | 70.0 deg, 14.35 MHz, 29.1 dB, -7.9 dB | 70.9 deg, 13.77 MHz, 32.9 dB, -7.2 dB | 67.2 deg, 14.07 MHz, 33.5 dB, -7.3 dB | 79.0 deg, 15.85 MHz, 27.2 dB, -6.5 dB |
+| A1 to A3, 0.55 V | 62.1 deg, 15.14 MHz, 28.2 dB, -9.0 dB | 71.0 deg, 13.74 MHz, 32.9 dB, -7.2 dB | 67.9 deg, 13.88 MHz, 33.6 dB, -7.3 dB | 69.3 deg, 16.64 MHz, 27.1 dB, -7.1 dB |
+| A1 to A3, 0.80 V | 64.3 deg, 7.1 Hz, 28.1 dB, 28.7 dB | 70.3 deg, 13.70 MHz, 32.8 dB, -7.2 dB | 67.8 deg, 13.92 MHz, 33.4 dB, -7.2 dB | 69.9 deg, 16.46 MHz, 27.2 dB, -7.3 dB |
+| A4 first half, 0.30 V | 73.5 deg, 13.13 MHz, 29.7 dB, -7.0 dB | 74.9 deg, 12.57 MHz, 33.4 dB, -7.1 dB | 71.4 deg, 12.81 MHz, 34.0 dB, -7.2 dB | 82.4 deg, 14.29 MHz, 27.7 dB, -6.1 dB |
+| A4 first half, 0.55 V | 66.2 deg, 13.91 MHz, 28.9 dB, -8.1 dB | 75.1 deg, 12.51 MHz, 33.4 dB, -6.5 dB | 72.1 deg, 12.57 MHz, 34.1 dB, -7.3 dB | 73.4 deg, 15.15 MHz, 27.8 dB, -7.0 dB |
+| A4 first half, 0.80 V | 68.1 deg, 7.1 Hz, 28.7 dB, 28.7 dB | 74.5 deg, 12.46 MHz, 33.4 dB, -6.5 dB | 72.0 deg, 12.61 MHz, 33.9 dB, -7.2 dB | 73.8 deg, 15.09 MHz, 27.9 dB, -7.1 dB |
+| feedback, 0.30 V | 65.9 deg, 15.06 MHz, 30.1 dB, -8.4 dB | 67.7 deg, 14.32 MHz, 34.5 dB, -7.7 dB | 65.0 deg, 14.54 MHz, 34.4 dB, -7.7 dB | 74.4 deg, 16.40 MHz, 28.2 dB, -6.7 dB |
+| feedback, 0.55 V | 61.0 deg, 15.15 MHz, 28.7 dB, -9.2 dB | 68.8 deg, 14.29 MHz, 33.5 dB, -7.6 dB | 66.2 deg, 14.31 MHz, 34.1 dB, -7.8 dB | 68.7 deg, 16.90 MHz, 27.0 dB, -7.7 dB |
+| feedback, 0.80 V | 63.8 deg, 4.9 Hz, 27.2 dB, 32.5 dB | 71.3 deg, 14.44 MHz, 31.1 dB, -7.2 dB | 67.3 deg, 14.38 MHz, 32.9 dB, -7.6 dB | 70.0 deg, 17.20 MHz, 26.4 dB, -7.4 dB |
+| open-loop gain at 0.30, 0.55, 0.80 V | 53.03, 67.70, 38.23 dB | 70.66, 71.92, 71.51 dB | 74.54, 75.37, 74.60 dB | 52.35, 65.88, 42.57 dB |
+| vbcn loop crossings | 0 | 0 | 0 | 0 |
+
+From the runs of the other benches (build/crossed/BENCH_CORNER, schematic, powerdown with the extracted s1_caps):
+
+| bench | figure | ff_hot_low | ss_cold_high | ff_cold_wcs | ss_hot_bcs |
+|---|---|---|---|---|---|
+| ota2 | gain_db | 63.10 | 65.67 | 69.84 | 59.74 |
+| ota2 | unity_mhz | 9.30 | 8.32 | 8.72 | 9.28 |
+| comparator | offset_hi_mv, offset_lo_mv | -0.22, 0.03 | -0.22, 0.09 | -0.09, 0.22 | -0.28, -0.03 |
+| comparator | decision_hi_ns, decision_lo_ns | 1.28, 1.49 | 1.30, 2.57 | 0.85, 1.25 | 1.98, 2.44 |
+| comparator | kickback_mv | 3.07 | 2.71 | 3.22 | 2.59 |
+| comparator | comparator_held_na, comparator_reset_na | 41.4, 22.6 | 0.16, 1.41 | 2.02, 3.44 | 0.98, 2.58 |
+| comparator | ladder_ua | 2.89 | 2.42 | 2.42 | 2.89 |
+| decode | timeout_ns | 7.21 | 10.68 | 10.61 | 7.28 |
+| powerdown | iref_ua | 0.166 | 0.003 | 0.003 | 0.017 |
+| startup | ota1 supply current after release | 89.1 uA | 43.8 uA | 45.3 uA | 86.7 uA |
+| startup | bias core branch after release | 5.22 uA | 2.58 uA | 2.65 uA | 5.08 uA |
+
+The decode timeout of 7.21 ns at ff_hot_low is the shortest we have seen, under the 7.3 ns at ff_cold, and still 4.6 ns longer than the slowest decision at these corners (2.57 ns, 1 mV beyond the trip point). The bias core current and ota1's supply current at the hot crossings with bcs passives are about twice those at the cold crossings with wcs passives.
+
 ## CI
 
 ### pip refused to install the Python packages
