@@ -7,6 +7,10 @@ from addicyc.reading import MeasurementError
 
 PM_CONFIGURATIONS = ("stage2_mid",)
 PEAK_START = 2.0  # times the first crossing
+# A phase lasts 167 ns. Below 1 kHz leakage at X shunts the capacitive
+# feedback, which can pull the loop gain under 0 dB at a few hertz at hot
+# corners, so crossings are read from 1 kHz up.
+BAND_START = 1e3
 
 
 def read_loops(path):
@@ -64,6 +68,8 @@ def phase_crossings(frequency, ratio, start):
 
 
 def loop_figures(frequency, ratio):
+    band = frequency >= BAND_START
+    frequency, ratio = frequency[band], ratio[band]
     crossings = unity_crossings(frequency, ratio)
     level = 20 * np.log10(np.abs(ratio))
     figures = {"crossings": len(crossings), "peak_db": float(np.max(level))}

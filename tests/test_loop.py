@@ -112,6 +112,19 @@ def test_locked_margin_reads_the_stage2_loop_alone(tmp_path):
     assert result["pm_min_deg"] == pytest.approx(heavy, abs=0.3)
 
 
+def test_leakage_below_the_band_is_not_a_crossing(tmp_path):
+    loops = base_loops()
+    s = 1j * FREQUENCY
+    # X leaks below 180 Hz: with 31 dB in band the loop gain falls through 0 dB near 5 Hz.
+    leaky = poles(36, 1e4, 40e6) * (s / 180) / (1 + s / 180)
+    loops["out_amp_mid"] = leaky
+    assert len(loop.unity_crossings(FREQUENCY, leaky)) == 2
+    _, margin = two_pole_margin(36, 1e4, 40e6)
+    result = figures(loops, tmp_path)
+    assert result["crossings_max"] == 1
+    assert result["pm_amp_mid_deg"] == pytest.approx(margin, abs=0.3)
+
+
 def test_vbcn_loop_below_unity(tmp_path):
     loops = base_loops()
     loops["bcn_amp_mid"] = poles(0.05, 1e6)
