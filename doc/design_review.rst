@@ -110,8 +110,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 20
      - The whole converter costs 40 minutes a corner on one thread, and a second whole-converter bench would double it.
      - high
-     - Not fixed yet. The analog-side logic is to be rewritten as compact gates, each lever checked against a tight reference run.
-     - The CPU time of each bench in the signoff logs of every CI run, and the run-time table of the design notes.
+     - Partly fixed. The phase driver, the switch drivers and the decode are compact static CMOS gates (808 to 638 transistors), and convert runs trap with KLU, each lever checked against a tight reference run of an excerpt (design notes, "Compact phase driver and decode"). A convert corner takes about 35 min against 66, still three times the 12 min of the plan.
+     - The CPU time of each bench in the signoff logs of every CI run, and the run-time table of the design notes. The miss is listed as ci_budget in signoff/pending.
    * - 21
      - CI counts more whole-converter runs than planned, and the drawn core makes each dearer.
      - high
