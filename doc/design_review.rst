@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 21
      - CI counts more whole-converter runs than planned, and the drawn core makes each dearer.
      - high
-     - Not fixed yet. A budget for the whole of CI of 200 CPU minutes and 30 minutes of wall time on 8 cores.
+     - Not fixed yet. A budget for the whole of CI of 200 CPU minutes and 30 minutes of wall time on 8 cores. The CI of 930b915, with s1_caps drawn and the compact logic, took 232 CPU minutes and 31.4 min of wall time.
      - Comes with the corners-and-layout work, measured by ``.ci/run`` with the drawn core in place. ``.ci/run`` prints its CPU time, and the miss is listed as ci_budget in signoff/pending.
    * - 22
      - The stability exit test cannot see the ring. ``cross=1`` reads only the first 0 dB crossing.

@@ -6,16 +6,19 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 The convert deck runs 21 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and has 638 now. At tt it took 39.5 min on one thread while eight other ngspice runs shared the 8 cores. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit 86bb434, `.ci/run` with an empty HOME, nothing else running) took 65.4 min of wall time and 362 CPU minutes of user time, as `.ci/run` now prints at its end. The run of 9195229 had taken 305 CPU minutes with ss_cold stopping after 46 min, and the run of 9cb060f 304. The whole of CI is over its budget of 200 CPU minutes and 30 minutes of wall time, and the convert deck is the cause. The times below are wall times of each run, from the start of its deck to the end of its log:
+The last CI run (fresh clone of commit 930b915, `.ci/run` with an empty HOME, nothing else running) took 31.4 min of wall time and 232 CPU minutes of user time, as `.ci/run` prints at its end. The run before, of commit 86bb434 with the kit-cell logic, had taken 65.4 min and 362 CPU minutes, and the runs of 9195229 and 9cb060f 305 and 304 CPU minutes. CI is still over its budget of 200 CPU minutes and 30 minutes of wall time, and the convert deck is still the cause, at about 29 min a corner against the plan's 12. The ota1 bench now builds ten loops with the extracted s1_caps and costs about 6 min a corner, most of it in the operating points of thirteen bias instances, which need gmin stepping. The times below are wall times of each run in the CI of 930b915, from the start of its deck to its last file, with the times of the CI of 86bb434 beside them:
 
-| bench | runs | minutes a run |
-|---|---|---|
-| convert | 4 | tt 60.6, ss_hot 56.1, ss_cold 60.3, ff_cold 64.9 |
-| settle | 4 | 12.1 to 14.1 |
-| comparator | 120 | 0.4 to 0.6, mean 0.5 |
-| powerdown | 1 | 2.5 |
-| decode | 4 | 0.9 to 1.1 |
-| startup, ota1, ota2 | 12 | at most 0.4 |
+| bench | runs | minutes a run, 930b915 | minutes a run, 86bb434 |
+|---|---|---|---|
+| convert | 4 | tt 29.4, ss_hot 28.2, ss_cold 28.9, ff_cold 30.6 | tt 60.6, ss_hot 56.1, ss_cold 60.3, ff_cold 64.9 |
+| settle | 4 | 6.9 to 8.8 | 12.1 to 14.1 |
+| ota1 | 4 | 5.2 to 7.0 | at most 0.4 |
+| comparator | 120 | 0.3 to 0.6, mean 0.47 | 0.4 to 0.6, mean 0.5 |
+| powerdown | 1 | 1.2 | 2.5 |
+| decode | 4 | 0.3 to 0.4 | 0.9 to 1.1 |
+| startup, ota2 | 8 | at most 0.4 | at most 0.4 |
+
+The same CI ran `signoff run signoff/s1_caps.toml` in under a minute before these.
 
 Most of the convert deck's time went into the kit's digital cells (596 of the 808 devices) and into the truncation tolerance of 1 that the event devices force. The section "Compact phase driver and decode" records what the rewritten logic and trapezoidal integration gained.
 
@@ -272,6 +275,17 @@ Every loop crosses 0 dB once at every corner. The gain at mid-scale is unchanged
 | ff_cold | 97.0, 59.2, 71.4 | -364, -157, -364 | 0.5 | 1.43 |
 
 residue_settling is met at every corner on the schematic, and no phase rings at any corner. A1 settles later than before, since the 1 pF unit slows its slewing, and at ss_cold its error of 153.7 uV is 3.7 uV above the 150 uV that we design for on the schematic, to leave room for the extraction of ota1. These runs printed the first form of the ring reading (from the end of slewing, with no rule on growth or spacing), which took the stretch disturbances for rings of Q 1.3 to 1.8 at tt, ss_hot and ff_cold. The table gives the form now committed, run by `python3 -m addicyc.settle` on the same waveforms.
+
+The CI run of 930b915 has the compact logic of "Compact phase driver and decode" as well, and its settle runs read:
+
+| corner | err_uv A1, F1, A4 | droop uV/us A1, F1, A4 | ring Q A1, F1, A4 | shift_lsb |
+|---|---|---|---|---|
+| tt | 73.7, 34.3, 20.2 | -47.9, -20.4, -47.4 | 0.5, 0.5, 0.5 | 0.80 |
+| ss_hot | 101.2, 26.4, 0.0 | -70.4, -33.3, -69.4 | 0.5, 0.5, 0.5 | -0.26 |
+| ss_cold | 158.1, 73.0, 6.4 | -1.5, -0.3, 0.6 | 0.5, 0.5, 0.5 | -0.30 |
+| ff_cold | 98.2, 75.6, 65.8 | -364, -158, -364 | 0.5, 0.5, 0.86 | 1.33 |
+
+residue_settling and residue_ring are met at every corner. Two figures miss margins the plan asks for on the schematic. A1 at ss_cold is 158 uV from its leak-free value against the 150 uV we design for, and A4 at ff_cold reads Q 0.86 against 0.8, from three extrema of -2.78 mV, 0.24 mV and -9 uV at 27, 39 and 45 ns, the last already on the stretch disturbance. Both stay in signoff/pending under design_targets.
 
 ### Gain at the residue rails
 At ss_hot ota1 gives 55.6 dB at 0.30 V and 45.6 dB at 0.80 V output, against 67 dB at mid-scale, and the project rows ota1_gain_low_rail and ota1_gain_high_rail ask for 60 dB. At 1.08 V the swing leaves about 0.28 V above 0.80 V for the folding source and the PMOS cascode and 0.30 V below 0.30 V for the sink and the NMOS cascode, about 0.14 V each, which is at the edge of saturation in weak inversion at 85 C (4 kT/q is 0.12 V). None of the changes above was aimed at this and none moved it by more than 3 dB. Re-biasing the stacks (the shift resistors of the bias and the replica densities, shared with ota2) has no recorded attempt yet, and both rows stay in signoff/pending with their figures.
