@@ -89,5 +89,5 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | benches/ | ngspice decks, one a bench |
 | addicyc/ | the error budget (`python3 -m addicyc.budget`), and the readings of the convert, settle and ota1 benches (`addicyc.convert`, `addicyc.settle`, `addicyc.loop`) |
 | tests/ | pytest tests of the Python code, and the second set of convert inputs in tests/cases/ |
-| signoff/ | the sign-off configurations (the converter's, and s1_caps's of kind analog), the copy of the locked limits, and the pending list |
+| signoff/ | the sign-off configurations (the converter's, s1_caps's of kind analog, and crossed.toml for single runs at crossed corners outside CI), the copy of the locked limits, and the pending list |
 | doc/ | design notes, the design review table and the picture of the s1_caps layout |
