@@ -258,7 +258,7 @@ At tt the loop gain of A1 to A3 fell in phase from -123 degrees at its 28 MHz cr
 | ncas1 alone 18 um / 2 um, 0.6 pF on OUT1 | 57.7 deg | 29.6 dB | 67.00 dB |
 | ncas1 alone 18 um / 2 um, 0.9 pF on OUT1 | 59.2 deg | 30.7 dB | 67.00 dB |
 
-Two changes of the PMOS cascodes ran at tt only, where the unchanged OTA gives 70.85 dB at 0.55 V. pcas1 and pcas2 at 24 um / 1 um gave 67.31 dB, and the same with ncas1 and ncas2 at 18 um / 2 um gave 66.47 dB, so we dropped them. At three times the replica's current density the narrower cascodes raise the folding nodes by about 40 mV and squeeze the folding sources.
+Two changes of the PMOS cascodes ran at tt only, where the unchanged OTA gives 70.85 dB at 0.55 V. pcas1 and pcas2 at 24 um / 1 um gave 67.31 dB, and the same with ncas1 and ncas2 at 18 um / 2 um gave 66.47 dB, so we dropped them. At three times the replica's current density the narrower cascodes should raise the folding nodes by about 40 mV (n kT/q ln 3, an estimate we did not simulate) and squeeze the folding sources.
 
 Shrinking both cascodes of the mirror removes the pole pair but costs gain, since ncas2's intrinsic gain sets the NMOS half of the output resistance. ncas1 does not load the output. Its source node sits inside the local loop of the low-voltage cascode mirror, with the 144 um2 gate of the 4 um device on it, and that loop made the pole pair. Shrinking ncas1 alone to 18 um / 2 um, at the same W/L so that sink1 and sink2 keep equal drain voltages, lifted the gain margin at ff_cold from 3.7 to 27 dB and kept the gain at ss_hot. The margin left at ff_cold came from the remaining cascode poles with the crossover at 30 MHz. One 1 pF unit on OUT1 brings that crossover down to about 20 MHz, and ota1 now has both changes. With the bench as it now stands but the second half of A4 still in, and the extracted s1_caps:
 
