@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/addicyc.toml
 
-.PHONY: all rtl test convert convert-edges results layout layout-picture clean
+.PHONY: all rtl test convert convert-edges mismatch results layout layout-picture clean
 
 all: rtl
 
@@ -51,6 +51,12 @@ $(EDGES_DECK): benches/convert.sp tests/cases/convert_edges.sp
 
 convert-edges: rtl $(EDGES_DECK)
 	signoff sim -D convert_deck=$(EDGES_DECK) $(CONFIG) convert --corner $(CORNER) --out build/signoff/convert_edges_$(CORNER)
+
+# WHOLE-CONVERTER MISMATCH
+# Five fixed mismatch seeds of the convert deck at tt, one ngspice run a core.
+# Not part of CI. The design notes record each seed's figures.
+mismatch: rtl layout
+	signoff sim $(CONFIG) convert --corner tt --samples 5 -j 6 --out build/signoff/mismatch
 
 # README RESULTS
 # The results table in README.md is generated. signoff writes it as

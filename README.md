@@ -75,7 +75,7 @@ Two commands, from the project's root:
 | `make convert` | runs the whole converter at the typical corner on its default inputs (wake-up sample and eight DC inputs) and prints its figures |
 | `make test` | builds the controller and the s1_caps layout, runs the Python tests, `signoff run signoff/s1_caps.toml` and `signoff run signoff/addicyc.toml`; this is what CI runs |
 
-`make convert CORNER=ff_cold` runs the converter at another corner, and `make convert-edges CORNER=...` runs it on a second set of DC inputs (tests/cases/convert_edges.sp) beside both stage-1 thresholds and next to both rails. Neither runs in CI. Their results are recorded in the design notes. `make results` copies the table of the last `signoff run` (build/signoff/addicyc/spec/table.md) into the results section above.
+`make convert CORNER=ff_cold` runs the converter at another corner, and `make convert-edges CORNER=...` runs it on a second set of DC inputs (tests/cases/convert_edges.sp) beside both stage-1 thresholds and next to both rails. `make mismatch` runs it at tt for five fixed mismatch seeds, six runs at once. None of these runs in CI. Their results are recorded in the design notes. `make results` copies the table of the last `signoff run` (build/signoff/addicyc/spec/table.md) into the results section above.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog (libvvp), Icarus Verilog 13, Python 3 with numpy and pytest, KLayout 0.30 for the layout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
 

@@ -389,6 +389,20 @@ From the runs of the other benches (build/crossed/BENCH_CORNER, schematic, power
 
 The decode timeout of 7.21 ns at ff_hot_low is the shortest we have seen, under the 7.3 ns at ff_cold, and still 4.6 ns longer than the slowest decision at these corners (2.57 ns, 1 mV beyond the trip point). The bias core current and ota1's supply current at the hot crossings with bcs passives are about twice those at the cold crossings with wcs passives.
 
+### Mismatch of the whole converter
+`make mismatch` runs the convert deck at tt for five fixed mismatch seeds (`signoff sim signoff/addicyc.toml convert --corner tt --samples 5 -j 6`), with the kit's mismatch models and seeds 1 to 5, beside the nominal run, six runs at once on one thread each. It is not part of CI. The run of commit 89cee7b (schematic with the extracted s1_caps, compact logic) took 31.8 min of wall time and gave:
+
+| run | dc_err_lsb | wake_err_lsb | power_uw | codes, wake-up first |
+|---|---|---|---|---|
+| nominal | 0.71 | 0.69 | 118.3 | 700, 2, 147, 293, 438, 584, 729, 876, 1022 |
+| seed 1 | 0 | 0 | 113.9 | 701, 3, 148, 294, 439, 585, 730, 876, 1022 |
+| seed 2 | 0 | 0 | 120.8 | 700, 2, 147, 293, 438, 584, 729, 875, 1021 |
+| seed 3 | 0.57 | 0.69 | 119.9 | 700, 2, 147, 293, 439, 585, 730, 876, 1022 |
+| seed 4 | 0 | 0 | 117.2 | 702, 4, 149, 295, 440, 586, 731, 877, 1023 |
+| seed 5 | 0 | 0 | 120.5 | 701, 3, 148, 294, 439, 585, 730, 876, 1022 |
+
+Every seed stays inside the 2 LSB of dc_inputs and wake_sample. The draws move the whole transfer by up to two codes (seed 4), which the endpoint fit takes out, and leave at most 0.69 LSB after it. Five draws show no outlier, and they are not a yield figure.
+
 ## CI
 
 ### pip refused to install the Python packages
