@@ -390,7 +390,7 @@ From the runs of the other benches (build/crossed/BENCH_CORNER, schematic, power
 The decode timeout of 7.21 ns at ff_hot_low is the shortest we have seen, under the 7.3 ns at ff_cold, and still 4.6 ns longer than the slowest decision at these corners (2.57 ns, 1 mV beyond the trip point). The bias core current and ota1's supply current at the hot crossings with bcs passives are about twice those at the cold crossings with wcs passives.
 
 ### Mismatch of the whole converter
-`make mismatch` runs the convert deck at tt for five fixed mismatch seeds (`signoff sim signoff/addicyc.toml convert --corner tt --samples 5 -j 6`), with the kit's mismatch models and seeds 1 to 5, beside the nominal run, six runs at once on one thread each. It is not part of CI. The run of commit 89cee7b (schematic with the extracted s1_caps, compact logic) took 31.8 min of wall time and gave:
+`make mismatch` runs the convert deck at tt for five fixed mismatch seeds (`signoff sim signoff/addicyc.toml convert --corner tt --samples 5 -j 6`), with the kit's mismatch models and seeds 1 to 5, beside the nominal run, six runs at once on one thread each. It is not part of CI. The run on the tree of commit 89cee7b, whose circuits are those of 930b915 (schematic with the extracted s1_caps, compact logic), took 31.8 min of wall time and gave:
 
 | run | dc_err_lsb | wake_err_lsb | power_uw | codes, wake-up first |
 |---|---|---|---|---|
