@@ -5,7 +5,7 @@ import numpy as np
 from addicyc import reading
 from addicyc.reading import MeasurementError
 
-PM_CONFIGURATIONS = ("stage2_mid",)
+LOCKED = "stage2_mid"  # the A4 loop of the locked pm_deg
 PEAK_START = 2.0  # times the first crossing
 # A phase lasts 167 ns. Below 1 kHz leakage at X shunts the capacitive
 # feedback, which can pull the loop gain under 0 dB at a few hertz at hot
@@ -92,9 +92,11 @@ def measure(frequency, loops):
     bcn = {name[len("bcn_"):]: ratio for name, ratio in loops.items() if name.startswith("bcn_")}
     if not out:
         raise MeasurementError("no return ratio at the OTA output")
-    missing = [name for name in PM_CONFIGURATIONS if name not in out]
+    if LOCKED not in out:
+        raise MeasurementError(f"no return ratio for {LOCKED}")
+    missing = [name for name in out if name not in bcn]
     if missing:
-        raise MeasurementError(f"no return ratio for {', '.join(missing)}")
+        raise MeasurementError(f"no vbcn return ratio for {', '.join(missing)}")
 
     per_loop = {}
     for name, ratio in out.items():
@@ -112,20 +114,18 @@ def measure(frequency, loops):
             (f"peak_{name}_db", figures["peak_db"]),
         ]
     results += [
-        ("pm_deg", min(per_loop[name]["pm_deg"] for name in PM_CONFIGURATIONS)),
+        ("pm_deg", per_loop[LOCKED]["pm_deg"]),
         ("pm_min_deg", min(figures["pm_deg"] for figures in per_loop.values())),
         ("gm_min_db", min(figures["gm_db"] for figures in per_loop.values())),
         ("peak_max_db", max(figures["peak_db"] for figures in per_loop.values())),
         ("crossings_max", max(figures["crossings"] for figures in per_loop.values())),
     ]
-    if bcn:
-        bcn_figures = {name: loop_figures(frequency, ratio) for name, ratio in bcn.items()}
-        results.append(("bcn_peak_db", max(float(np.max(20 * np.log10(np.abs(ratio))))
-                                           for ratio in bcn.values())))
-        results.append(("bcn_crossings_max", max(figures["crossings"] for figures in bcn_figures.values())))
-        crossing = [figures["pm_deg"] for figures in bcn_figures.values() if "pm_deg" in figures]
-        if crossing:
-            results.append(("bcn_pm_min_deg", min(crossing)))
+    bcn_figures = {name: loop_figures(frequency, ratio) for name, ratio in bcn.items()}
+    results.append(("bcn_peak_db", max(float(np.max(20 * np.log10(np.abs(ratio)))) for ratio in bcn.values())))
+    results.append(("bcn_crossings_max", max(figures["crossings"] for figures in bcn_figures.values())))
+    crossing = [figures["pm_deg"] for figures in bcn_figures.values() if "pm_deg" in figures]
+    if crossing:
+        results.append(("bcn_pm_min_deg", min(crossing)))
     return results
 
 

@@ -115,7 +115,7 @@ def measure(time, out, vcm, times):
         rings.append(q)
         figures += [
             (f"err_{phase}_uv", error * 1e6),
-            (f"droop_{phase}_uv_per_us", slope * 1e6 / 1e6),
+            (f"droop_{phase}_uv_per_us", slope),  # V/s is uV/us
             (f"ring_q_{phase}", q),
         ]
     step = abs(lines["a1"] - float(np.interp(times["ta1"] - 2e-9, time, out)))

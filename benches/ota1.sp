@@ -97,26 +97,24 @@ vthp vthp vss 0.6125
 vthn vthn vss 0.4875
 xwire_out out vss cparasitic c=50f
 
-* stage 2, in amplification with C4 shorted outside its sampling phase
+* stage 2, in amplification with C4 shorted outside its sampling phase,
+* its holds off OUT1 in the first half of A4
 vs2in s2in vss {vdd*s2}
 vs2inb s2inb vss {vdd*(1-s2)}
-vs2hold s2hold vss {vdd*s2*hold1}
-vs2holdb s2holdb vss {vdd*(1-s2*hold1)}
 xcaps2 out out2 x2 cm rp rn vdd vss vdd vss vss vdd s2in s2inb s2inb s2in vss vdd
 + s2inb s2in vss vdd s2inb s2in vss vdd vdd vss s2_caps
 xota2 cm x2 out2 vbn vbp vbcn vbcp_bias vdd vss ota2
-xselhi2 out out2 vthp s2hold s2holdb vss vdd s2hold s2holdb hi_sig2 hi_ref2 vdd vss cmp_select
-xsello2 out out2 vthn s2hold s2holdb vss vdd s2hold s2holdb lo_sig2 lo_ref2 vdd vss cmp_select
+xselhi2 out out2 vthp vss vdd vss vdd vss vdd hi_sig2 hi_ref2 vdd vss cmp_select
+xsello2 out out2 vthn vss vdd vss vdd vss vdd lo_sig2 lo_ref2 vdd vss cmp_select
 xwire_out2 out2 vss cparasitic c=30f
 
 * X has no DC path outside sampling. A current of 1 uA/V times the low-passed
 * difference OUT - level sets the output level in DC and is gone above 1 uHz.
-esense sense vss out vss 1
+vlevel level_ref vss {level}
+esense sense vss out level_ref 1
 rlow sense slow 1meg
 clow slow vss 1
 ghold vss x slow vss {1u*(1-samp)}
-vlevel slow_ref vss {level}
-ghold_ref x vss slow_ref vss {1u*(1-samp)}
 .ends loop
 
 xsample vdd 0 pd loop samp=1

@@ -49,7 +49,9 @@ def write(path, loops, columns=None):
 
 
 def base_loops():
-    return {f"out_{name}": poles(3000, 1e4, 40e6) for name in CONFIGURATIONS}
+    loops = {f"out_{name}": poles(3000, 1e4, 40e6) for name in CONFIGURATIONS}
+    loops.update({f"bcn_{name}": poles(0.01, 1e6) for name in CONFIGURATIONS})
+    return loops
 
 
 def figures(loops, tmp_path):
@@ -160,6 +162,15 @@ def test_garbled_row_fails(tmp_path):
 def test_missing_configuration_fails(tmp_path):
     loops = base_loops()
     del loops["out_stage2_mid"]
+    path = tmp_path / "loops.dat"
+    write(path, loops)
+    with pytest.raises(loop.MeasurementError):
+        loop.measure(*loop.read_loops(path))
+
+
+def test_missing_vbcn_loop_fails(tmp_path):
+    loops = base_loops()
+    del loops["bcn_feedback_mid"]
     path = tmp_path / "loops.dat"
     write(path, loops)
     with pytest.raises(loop.MeasurementError):
