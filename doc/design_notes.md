@@ -6,16 +6,16 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 The convert deck runs 21 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and has 638 now. At tt it took 39.5 min on one thread while eight other ngspice runs shared the 8 cores. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit 930b915, `.ci/run` with an empty HOME, nothing else running) took 31.4 min of wall time and 232 CPU minutes of user time, as `.ci/run` prints at its end. The run before, of commit 86bb434 with the kit-cell logic, had taken 65.4 min and 362 CPU minutes, and the runs of 9195229 and 9cb060f 305 and 304 CPU minutes. CI is still over its budget of 200 CPU minutes and 30 minutes of wall time, and the convert deck is still the cause, at about 29 min a corner against the plan's 12. The ota1 bench now builds ten loops with the extracted s1_caps and costs about 6 min a corner, most of it in the operating points of thirteen bias instances, which need gmin stepping. The times below are wall times of each run in the CI of 930b915, from the start of its deck to its last file, with the times of the CI of 86bb434 beside them:
+The last CI run (fresh clone of commit e82f65e, `.ci/run` with an empty HOME, nothing else running) took 31.8 min of wall time and 235 CPU minutes of user time, as `.ci/run` prints at its end, with the same figures as the run of 930b915 (31.4 min, 232 CPU minutes). The run before those, of commit 86bb434 with the kit-cell logic, had taken 65.4 min and 362 CPU minutes, and the runs of 9195229 and 9cb060f 305 and 304 CPU minutes. CI is still over its budget of 200 CPU minutes and 30 minutes of wall time, and the convert deck is still the cause, at about 29 min a corner against the plan's 12. The ota1 bench now builds ten loops with the extracted s1_caps and costs about 6 min a corner, most of it in the operating points of thirteen bias instances, which need gmin stepping. The times below are wall times of each run in the CI of e82f65e, from the start of its deck to its last file, with the times of the CI of 86bb434 beside them:
 
-| bench | runs | minutes a run, 930b915 | minutes a run, 86bb434 |
+| bench | runs | minutes a run, e82f65e | minutes a run, 86bb434 |
 |---|---|---|---|
-| convert | 4 | tt 29.4, ss_hot 28.2, ss_cold 28.9, ff_cold 30.6 | tt 60.6, ss_hot 56.1, ss_cold 60.3, ff_cold 64.9 |
-| settle | 4 | 6.9 to 8.8 | 12.1 to 14.1 |
-| ota1 | 4 | 5.2 to 7.0 | at most 0.4 |
+| convert | 4 | tt 28.9, ss_hot 27.7, ss_cold 28.5, ff_cold 30.9 | tt 60.6, ss_hot 56.1, ss_cold 60.3, ff_cold 64.9 |
+| settle | 4 | 6.8 to 8.5 | 12.1 to 14.1 |
+| ota1 | 4 | 5.3 to 7.8 | at most 0.4 |
 | comparator | 120 | 0.3 to 0.6, mean 0.47 | 0.4 to 0.6, mean 0.5 |
 | powerdown | 1 | 1.2 | 2.5 |
-| decode | 4 | 0.3 to 0.4 | 0.9 to 1.1 |
+| decode | 4 | 0.5 | 0.9 to 1.1 |
 | startup, ota2 | 8 | at most 0.4 | at most 0.4 |
 
 The same CI ran `signoff run signoff/s1_caps.toml` in under a minute before these.
