@@ -9,7 +9,11 @@ PHASES = ("a1", "f1", "a4")
 TIMES = ("ta1", "tf1", "ta2", "ta4", "tlong", "vinput")
 COLUMNS = ("time", "v(xadc.out1)", "v(vcm_pin)")
 READ_AT = 150e-9
-FIT_START = 400e-9
+# Droop is read where every tail of the bias lines has decayed: the last
+# 800 ns of a 2 us stretched phase. The short window of 400 to 1000 ns is
+# printed beside it, since a tail that outlasts it reads there as droop.
+LATE_WINDOW = 800e-9
+SHORT_WINDOW = (400e-9, 1000e-9)
 GRID = 0.1e-9
 SETTLED_SHARE = 0.1  # of the largest error in the phase
 RING_FLOOR = 5e-6    # extrema smaller than this are simulator noise
@@ -53,13 +57,19 @@ def read_wave(path):
     return time, data[:, header.index("v(xadc.out1)")], data[:, header.index("v(vcm_pin)")]
 
 
-def leak_free_line(time, out, start, length):
-    # The late part of the stretched phase has settled, so what is left is droop.
-    late = (time >= start + FIT_START) & (time <= start + length)
-    if np.count_nonzero(late) < 10:
-        raise MeasurementError(f"fewer than ten points in the late part of the phase at {start * 1e6:.4f} us")
-    slope, offset = np.polyfit(time[late] - start, out[late], 1)
+def fitted_line(time, out, start, first, last):
+    window = (time >= start + first) & (time <= start + last)
+    if np.count_nonzero(window) < 10:
+        raise MeasurementError(f"fewer than ten points from {first * 1e9:.0f} to {last * 1e9:.0f} ns "
+                               f"of the phase at {start * 1e6:.4f} us")
+    slope, offset = np.polyfit(time[window] - start, out[window], 1)
     return slope, offset
+
+
+def leak_free_line(time, out, start, length):
+    if length < LATE_WINDOW + SHORT_WINDOW[1]:
+        raise MeasurementError(f"a stretched phase of {length * 1e9:.0f} ns leaves no late window after the short one")
+    return fitted_line(time, out, start, length - LATE_WINDOW, length)
 
 
 def ring_q(time, out, start, slope, offset):
@@ -101,6 +111,7 @@ def measure(time, out, vcm, times):
     length = times["tlong"]
     figures = []
     errors = []
+    short_errors = []
     rings = []
     lines = {}
     for phase in PHASES:
@@ -108,14 +119,19 @@ def measure(time, out, vcm, times):
         if not (time[0] < start and start + length <= time[-1]):
             raise MeasurementError(f"the phase {phase} is not inside the file")
         slope, offset = leak_free_line(time, out, start, length)
+        short_slope, short_offset = fitted_line(time, out, start, *SHORT_WINDOW)
         lines[phase] = offset
-        error = abs(float(np.interp(start + READ_AT, time, out)) - offset)
+        value = float(np.interp(start + READ_AT, time, out))
+        error = abs(value - offset)
         q = ring_q(time, out, start, slope, offset)
         errors.append(error)
+        short_errors.append(abs(value - short_offset))
         rings.append(q)
         figures += [
             (f"err_{phase}_uv", error * 1e6),
+            (f"err_short_fit_{phase}_uv", abs(value - short_offset) * 1e6),
             (f"droop_{phase}_uv_per_us", slope),  # V/s is uV/us
+            (f"droop_short_fit_{phase}_uv_per_us", short_slope),
             (f"ring_q_{phase}", q),
         ]
     step = abs(lines["a1"] - float(np.interp(times["ta1"] - 2e-9, time, out)))
@@ -125,6 +141,7 @@ def measure(time, out, vcm, times):
     dip = VCM - float(np.min(vcm[window]))
     figures += [
         ("err_uv", max(errors) * 1e6),
+        ("err_short_fit_uv", max(short_errors) * 1e6),
         ("ring_q", max(rings)),
         ("step_a1_v", step),
         ("shift_lsb", shift),

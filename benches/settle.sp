@@ -1,21 +1,23 @@
 * Stage-1 residue settling: A1 from the sampling level, F1, and A4 with stage 2
 
 * TIMING
-* The clock skips five edges after the edges that start A1, F1 and A4, so
-* each of these phases lasts 1 us. The circuit cannot tell a stretched
-* phase from a normal one during its first 150 ns. addicyc.settle fits a line
-* to the last 600 ns of each stretched phase, where only droop is left, and
-* compares the value at 150 ns with that line at the phase's start.
+* The clock skips eleven edges after the edges that start A1, F1 and A4, so
+* each of these phases lasts 2 us. The circuit cannot tell a stretched
+* phase from a normal one during its first 150 ns. addicyc.settle takes the
+* droop from the last 800 ns of each stretched phase, where every tail of the
+* bias lines has decayed and only leakage is left, and compares the value at
+* 150 ns with that line at the phase's start.
 .param tper = 166.6667n
+.param stretch = 12
 .param t0 = 100n
 .param trel = {t0 + tper - 5n}
 .param ta1 = {t0 + 6*tper}
-.param tf1 = {t0 + 12*tper}
-.param ta2 = {t0 + 18*tper}
-.param ta4 = {t0 + 22*tper}
-.param tstop = {t0 + 29*tper}
+.param tf1 = {ta1 + stretch*tper}
+.param ta2 = {tf1 + stretch*tper}
+.param ta4 = {ta2 + 4*tper}
+.param tstop = {ta4 + (stretch + 1)*tper}
 .param skip_on = 30n
-.param skip_off = {5.5*tper + 10n}
+.param skip_off = {(stretch - 0.5)*tper + 10n}
 
 * Full-scale input: d1 = +1 and every stage-1 residue between 0.17 and 0.24 V above VCM.
 .param vinput = 0.795
@@ -81,7 +83,7 @@ adac [d_s1_samp d_s1_amp d_s1_fb d_s1_top d_s1_bot d_s1_cmp
 .csparam tf1 = {tf1}
 .csparam ta2 = {ta2}
 .csparam ta4 = {ta4}
-.csparam tlong = {6*tper - 2n}
+.csparam tlong = {stretch*tper - 2n}
 .csparam vinput = {vinput}
 
 .control

@@ -16,15 +16,18 @@ Xcore4 top4 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u 
 Xcore4c vbn vbcp top4 vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; copy of core3c
 
 * PMOS CASCODE BIAS
-Xpshift vdd pshift vss rppd w=0.5u l=75u ; about 38 kOhm: 0.15 V across the folding sources at 27 C
-Xpcasrep vbcp vbcp pshift vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; OTA PMOS cascode density
-Xpcassink vbcp vbn vss vss sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; copy of core1
+* Both cascode lines run at twice the core current. A slewing OTA kicks them
+* by up to 60 mV through its cascode gates, and at half the impedance they
+* recover within the amplification phase (settle, A1 at ss_cold).
+Xpshift vdd pshift vss rppd w=0.5u l=37.5u ; about 19 kOhm at twice the core current: the same 0.15 V across the folding sources at 27 C
+Xpcasrep vbcp vbcp pshift vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.1p ad=12.16p ps=78.55u pd=70.08u ; OTA PMOS cascode density at twice the core current
+Xpcassink vbcp vbn vss vss sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.52p ps=14.04u pd=9.52u ; two copies of core1: halves the impedance of vbcp
 
 * NMOS CASCODE BIAS
-Xncassrc top5 vbp vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; copy of core3
-Xncassrcc vbcn vbcp top5 vdd sg13_lv_pmos w=32u l=1u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; copy of core3c
-Xncasrep vbcn vbcn nshift vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; OTA NMOS cascode density
-Xnshift nshift vss vss rppd w=0.5u l=92.5u ; about 47 kOhm: 0.18 V across the mirror sinks at 27 C
+Xncassrc top5 vbp vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=4.08p ad=3.04p ps=26.04u pd=17.52u ; two copies of core3: halves the impedance of vbcn
+Xncassrcc vbcn vbcp top5 vdd sg13_lv_pmos w=64u l=1u ng=16 as=13.1p ad=12.16p ps=78.55u pd=70.08u ; two copies of core3c
+Xncasrep vbcn vbcn nshift vss sg13_lv_nmos w=32u l=4u ng=8 as=7.06p ad=6.08p ps=43.53u pd=35.04u ; OTA NMOS cascode density at twice the core current
+Xnshift nshift vss vss rppd w=0.5u l=46.25u ; about 24 kOhm at twice the core current: 0.18 V across the mirror sinks at 27 C
 
 * START-UP
 * Two detectors compare a copy of the core current with a weak load, one on vbn

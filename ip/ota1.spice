@@ -11,8 +11,8 @@ Xtail tail vbn vss vss sg13_lv_nmos w=54u l=2u ng=27 as=10.56p ad=10.56p ps=66.5
 * slew current of about 14 uA.
 Xfold1 fold1 vbp vdd vdd sg13_lv_pmos w=68u l=1u ng=17 as=13.52p ad=13.52p ps=78.76u pd=78.76u ; 17 fingers of the 4 um bias unit, about 32 uA; 1 um keeps vbp light for start-up
 Xfold2 fold2 vbp vdd vdd sg13_lv_pmos w=68u l=1u ng=17 as=13.52p ad=13.52p ps=78.76u pd=78.76u ; matched to fold1
-Xpcas1 mirror vbcp fold1 vdd sg13_lv_pmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u ; 7 uA at 0.1 uA/um, near the bias replica density, for headroom at 0.80 V
-Xpcas2 out vbcp fold2 vdd sg13_lv_pmos w=72u l=1u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u ; matched to pcas1
+Xpcas1 mirror vbcp fold1 vdd sg13_lv_pmos w=108u l=1u ng=27 as=21.11p ad=21.11p ps=122.56u pd=122.56u ; 7 uA at 0.07 uA/um: a lower source than the replica lifts the folding sources out of their knee, 1 dB of gain at ss_hot
+Xpcas2 out vbcp fold2 vdd sg13_lv_pmos w=108u l=1u ng=27 as=21.11p ad=21.11p ps=122.56u pd=122.56u ; matched to pcas1
 
 * LOW-VOLTAGE CASCODE MIRROR
 Xncas1 mirror vbcn sink1 vss sg13_lv_nmos w=18u l=2u ng=9 as=3.72p ad=3.72p ps=23.72u pd=23.72u ; a quarter of ncas2's gate at its W/L: its source sits in the mirror's local loop, which rang at 50 MHz with 4 um
@@ -21,5 +21,5 @@ Xsink1 sink1 mirror vss vss sg13_lv_nmos w=9u l=2u ng=3 as=2.16p ad=2.16p ps=13.
 Xsink2 sink2 mirror vss vss sg13_lv_nmos w=9u l=2u ng=3 as=2.16p ad=2.16p ps=13.44u pd=13.44u ; matched to sink1
 
 * OUTPUT LOAD
-Xcomp out vss cap_cmim w=25.82u l=25.82u ; one 1 pF unit: holds the crossover near 20 MHz at ff_cold, 60 degrees before the cascode poles
+Xcomp out vss cap_cmim w=28.3u l=28.3u ; 1.2 pF: lowers the crossover so that A1 at ff_cold settles without a ring on the extracted core
 .ends ota1

@@ -10,10 +10,12 @@ xc2a x bot2 cap_cmim w=25.82e-6 l=25.82e-6
 xc2b x bot2 cap_cmim w=25.82e-6 l=25.82e-6
 
 * TOP-PLATE SWITCHES
-* Small, because their injection is a fixed residue shift. Half-size dummies,
-* shorted and driven in antiphase, take back most of the channel charge.
+* Small, because their injection is a fixed residue shift. Dummies, shorted
+* and driven in antiphase, take back most of the channel charge. xshd is three
+* quarters of xsh, since X takes more than half of xsh's charge: with a
+* half-size dummy A1 ended 1.2 LSB high at ff_cold.
 xsh x out sh shb vdd vss tgate wn=4e-6 wp=4e-6 l=0.4e-6
-xshd x x shb sh vdd vss tgate wn=2e-6 wp=2e-6 l=0.4e-6
+xshd x x shb sh vdd vss tgate wn=3e-6 wp=3e-6 l=0.4e-6
 xtx top1 x tx txb vdd vss tgate wn=10e-6 wp=10e-6 l=0.4e-6
 xtxd x x txb tx vdd vss tgate wn=5e-6 wp=5e-6 l=0.4e-6
 xtc top1 vcm tc tcb vdd vss tgate wn=10e-6 wp=10e-6 l=0.4e-6

@@ -7,15 +7,16 @@ from addicyc import settle
 
 PERIOD = 166.6667e-9
 START = 100e-9
+STRETCH = 12
 TIMES = {
     "ta1": START + 6 * PERIOD,
-    "tf1": START + 12 * PERIOD,
-    "ta2": START + 18 * PERIOD,
-    "ta4": START + 22 * PERIOD,
-    "tlong": 6 * PERIOD - 2e-9,
+    "tf1": START + (6 + STRETCH) * PERIOD,
+    "ta2": START + (6 + 2 * STRETCH) * PERIOD,
+    "ta4": START + (10 + 2 * STRETCH) * PERIOD,
+    "tlong": STRETCH * PERIOD - 2e-9,
     "vinput": 0.795,
 }
-STOP = START + 29 * PERIOD
+STOP = START + (11 + 3 * STRETCH) * PERIOD
 SLEW = 5e-9
 RING_HZ = 48e6
 
@@ -26,7 +27,7 @@ def ring(elapsed, size, q):
     return size * np.exp(-sigma * elapsed) * np.cos(omega * elapsed)
 
 
-def wave(finals, droops, rings, vcm_dip=1e-3, bump=0.0):
+def wave(finals, droops, rings, vcm_dip=1e-3, bump=0.0, tail=(0.0, 1e-9)):
     # Each phase slews linearly for 5 ns from the level before it, then rings about a drooping line.
     time = np.arange(0, STOP, 0.25e-9)
     out = np.full_like(time, 0.55)
@@ -43,6 +44,8 @@ def wave(finals, droops, rings, vcm_dip=1e-3, bump=0.0):
             settled = settled + np.where(elapsed > SLEW, size * np.exp(-(elapsed - SLEW) / 8e-9), size)
         # a disturbance from elsewhere, 70 ns after the edge
         settled = settled + bump * np.exp(-((elapsed - 70e-9) / 8e-9) ** 2)
+        # a slow tail, given by its size at 150 ns and its time constant
+        settled = settled + tail[0] * np.exp(-(elapsed - settle.READ_AT) / tail[1])
         slewing = level + (settled[elapsed <= SLEW][-1] - level) * elapsed / SLEW
         out[inside] = np.where(elapsed <= SLEW, slewing, settled)
         level = out[inside][-1]
@@ -62,7 +65,7 @@ RINGS = {"a1": (0.01, 2.0), "f1": (0.005, 4.0), "a4": (0.002, 0.5)}
 
 
 def results(**changes):
-    arguments = {"finals": FINALS, "droops": DROOPS, "rings": RINGS, "bump": 0.0}
+    arguments = {"finals": FINALS, "droops": DROOPS, "rings": RINGS, "bump": 0.0, "tail": (0.0, 1e-9)}
     arguments.update(changes)
     return dict(settle.measure(*wave(**arguments), TIMES))
 
@@ -74,6 +77,30 @@ def test_droop_and_error_against_the_leak_free_line():
     # The ring of Q 2 is gone by 150 ns, so the error is the droop over 150 ns.
     assert figures["err_a1_uv"] == pytest.approx(60, abs=1)
     assert figures["err_a4_uv"] == pytest.approx(3, abs=1)
+
+
+def test_slow_tail_is_not_taken_for_droop():
+    # 300 uV left at 150 ns, decaying with 150 ns: gone from the late window,
+    # still 6 uV at 750 ns inside the short one.
+    figures = results(droops={"a1": 0.0, "f1": 0.0, "a4": 0.0}, tail=(300e-6, 150e-9))
+    assert figures["droop_a1_uv_per_us"] == pytest.approx(0, abs=0.5)
+    assert figures["err_a1_uv"] == pytest.approx(300, abs=2)
+    assert figures["droop_short_fit_a1_uv_per_us"] < -20
+    assert figures["err_short_fit_a1_uv"] < 280
+
+
+def test_rising_tail_reads_as_positive_droop_only_in_the_short_window():
+    figures = results(droops={"a1": 0.0, "f1": 0.0, "a4": 0.0}, tail=(-300e-6, 150e-9))
+    assert figures["droop_a1_uv_per_us"] == pytest.approx(0, abs=0.5)
+    assert figures["droop_short_fit_a1_uv_per_us"] > 20
+    assert figures["err_a1_uv"] == pytest.approx(300, abs=2)
+
+
+def test_phase_too_short_for_the_late_window_fails():
+    times = dict(TIMES)
+    times["tlong"] = 6 * PERIOD - 2e-9
+    with pytest.raises(settle.MeasurementError):
+        settle.measure(*wave(FINALS, DROOPS, RINGS), times)
 
 
 def test_error_is_the_worst_phase_in_either_order():
