@@ -1,4 +1,4 @@
-# Renders doc/s1_caps_layout.png, generated from build/layout/s1_caps.gds that `make layout` builds.
+# Renders a committed picture of a layout from the GDS that `make layout` builds.
 # `make layout-picture` runs it with -rd gds=, png=, lyp=, width= and height=.
 import pya
 
