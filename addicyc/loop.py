@@ -1,11 +1,12 @@
 import math
+import sys
 
 import numpy as np
 
 from addicyc import reading
 from addicyc.reading import MeasurementError
 
-LOCKED = "stage2_mid"  # the A4 loop of the locked pm_deg
+LOCKED = "stage2_mid"  # the A4 loop of the locked ota1.pm_deg
 PEAK_START = 2.0  # times the first crossing
 # A phase lasts 167 ns. Below 1 kHz leakage at X shunts the capacitive
 # feedback, which can pull the loop gain under 0 dB at a few hertz at hot
@@ -87,13 +88,13 @@ def loop_figures(frequency, ratio):
     return figures
 
 
-def measure(frequency, loops):
+def measure(frequency, loops, locked=LOCKED):
     out = {name[len("out_"):]: ratio for name, ratio in loops.items() if name.startswith("out_")}
     bcn = {name[len("bcn_"):]: ratio for name, ratio in loops.items() if name.startswith("bcn_")}
     if not out:
         raise MeasurementError("no return ratio at the OTA output")
-    if LOCKED not in out:
-        raise MeasurementError(f"no return ratio for {LOCKED}")
+    if locked not in out:
+        raise MeasurementError(f"no return ratio for {locked}")
     missing = [name for name in out if name not in bcn]
     if missing:
         raise MeasurementError(f"no vbcn return ratio for {', '.join(missing)}")
@@ -114,7 +115,7 @@ def measure(frequency, loops):
             (f"peak_{name}_db", figures["peak_db"]),
         ]
     results += [
-        ("pm_deg", per_loop[LOCKED]["pm_deg"]),
+        ("pm_deg", per_loop[locked]["pm_deg"]),
         ("pm_min_deg", min(figures["pm_deg"] for figures in per_loop.values())),
         ("gm_min_db", min(figures["gm_db"] for figures in per_loop.values())),
         ("peak_max_db", max(figures["peak_db"] for figures in per_loop.values())),
@@ -130,7 +131,16 @@ def measure(frequency, loops):
 
 
 def main(arguments=None):
-    return reading.main("loop", arguments, ["loops.dat"], lambda path: measure(*read_loops(path)))
+    # --locked NAME picks the loop of pm_deg: amp_mid for the stage-2 bench.
+    arguments = list(sys.argv[1:] if arguments is None else arguments)
+    locked = LOCKED
+    if arguments[:1] == ["--locked"]:
+        if len(arguments) < 2:
+            print("loop: --locked needs a loop name", file=sys.stderr)
+            return 2
+        locked = arguments[1]
+        arguments = arguments[2:]
+    return reading.main("loop", arguments, ["loops.dat"], lambda path: measure(*read_loops(path), locked=locked))
 
 
 if __name__ == "__main__":

@@ -1,92 +1,212 @@
-Stage-2 OTA: loop phase margin and open-loop gain
+Stage-2 OTA: open-loop gain, and the loop in every configuration it sees
+
+* Each measurement has its own bias instance and references, so no AC signal
+* couples between them through shared bias nodes.
+
+* The comparator holds float behind open switches in the amplification
+* loops. 1 TOhm from every node to ground gives them a DC level, as in the
+* stage-1 bench.
+.option rshunt=1e12
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-venable on 0 {vdd}
 
-* OPEN-LOOP GAIN AT 0.55 V OUTPUT
+* PARTS
+* Every operating point here needs gmin stepping, and for the whole deck at
+* once it took four times as long as for its parts one by one. The deck
+* therefore holds one part at a time: part 0 the gain setups, parts 1 to 7
+* the loops in the order of names in the control section. Going straight to
+* the stepping, in steps of 2, keeps the rppd models' vmax warnings out of the
+* log at ff_cold and cut that run from 38 to 33 s.
+.param part = 0
+.option noopiter gminfactor=2
+
+* OPEN-LOOP GAIN AT 0.30, 0.55 AND 0.80 V OUTPUT
 * The inverting input is servoed through ideal buffers and a 1 MOhm, 1 F low
-* pass, which leaves no loop gain above 1 uHz.
-xbias_gain pd gain_vbn gain_vbp gain_vbcn gain_vbcp vdd 0 bias
-vin_gain gain_inp 0 dc 0.55 ac 1
-xota_gain gain_inp gain_inn gain_out gain_vbn gain_vbp gain_vbcn gain_vbcp vdd 0 ota2
-esense_gain gain_sense 0 gain_out 0 1
-rlow_gain gain_sense gain_slow 1meg
-clow_gain gain_slow 0 1
-eservo_gain gain_inn 0 gain_slow 0 1
+* pass, which sets the output level and leaves no loop gain above 1 uHz.
+.subckt gain_setup out vdd vss pd level=0.55
+xbias pd vbn vbp vbcn vbcp vdd vss bias
+vin inp vss dc 0.55 ac 1
+xota inp inn out vbn vbp vbcn vbcp vdd vss ota2
+esense sense vss out vss 1
+rlow sense slow 1meg
+clow slow vss 1
+eservo servo vss slow vss 1
+vlevel inn servo dc {0.55-level}
+.ends gain_setup
+.if (part == 0)
+xgain_low out_low vdd 0 pd gain_setup level=0.30
+xgain_mid out_mid vdd 0 pd gain_setup level=0.55
+xgain_high out_high vdd 0 pd gain_setup level=0.80
+.endif
 
-* AMPLIFICATION LOOP WITH THE STAGE-2 COMPARATORS AS LOAD
-xbias_amp pd amp_vbn amp_vbp amp_vbcn amp_vbcp vdd 0 bias
-vcm_amp amp_cm_source 0 0.55
-rcm_amp amp_cm_source amp_cm 100
-xcm_amp_decouple amp_cm 0 cap_cmim w=81.6u l=81.6u
-vrp_amp amp_rp_source 0 0.8
-rrp_amp amp_rp_source amp_rp 100
-xrp_amp_decouple amp_rp 0 cap_cmim w=81.6u l=81.6u
-vrn_amp amp_rn_source 0 0.3
-rrn_amp amp_rn_source amp_rn 100
-xrn_amp_decouple amp_rn 0 cap_cmim w=81.6u l=81.6u
-xota_amp amp_cm amp_x amp_probe amp_vbn amp_vbp amp_vbcn amp_vbcp vdd 0 ota2
-* loop probe: series voltage and shunt current injection at the OTA output
-vprobe_amp amp_out amp_probe dc 0 ac 1
-iprobe_amp 0 amp_probe dc 0 ac 0
-xc4_amp amp_x amp_c4_bottom cap_cmim w=9.076u l=9.076u
-xs4_amp amp_c4_bottom amp_out on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xc3a_amp amp_top amp_c3a_bottom cap_cmim w=6.4u l=6.4u
-xc3b_amp amp_top amp_c3b_bottom cap_cmim w=6.4u l=6.4u
-xs3_top_amp amp_top amp_x on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xs3a_amp amp_c3a_bottom amp_rp on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xs3b_amp amp_c3b_bottom amp_rn on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xwire_x_amp amp_x 0 cparasitic c=5f
-xwire_out_amp amp_out 0 cparasitic c=30f
-* comparator inputs
-xq1_amp amp_out amp_q1 on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xcq1_amp amp_q1 0 cap_cmim w=6.27u l=6.27u
-xq2_amp amp_out amp_q2 on 0 vdd 0 tgate wn=2u wp=2u l=0.4u
-xcq2_amp amp_q2 0 cap_cmim w=6.27u l=6.27u
-* X has no DC path of its own. A current of 1 uA/V times the low-passed
-* difference OUT - X holds it at the output level in DC and is gone above 1 uHz.
-ediff_amp amp_diff 0 amp_out amp_x 1
-rlow_amp amp_diff amp_slow 1meg
-clow_amp amp_slow 0 1
-ghold_amp 0 amp_x amp_slow 0 1u
+* STAGE-2 LOOP WITH ITS REAL LOADS
+* The switch states follow the controller's phase table. samp: C3 and C4 on
+* OUT1, the OTA in unity gain, the selects tracking OUT1 as in the second half
+* of S2. amp: C3a on VRP, C3b on VRN, C4 from OUT2 to X, the selects open.
+* fb: C4 alone, C3 from OUT2 to VCM, the selects tracking OUT2. OUT2 drives
+* nothing outside stage 2. OUT1 is ota1's output in its A4 loop, here a 0.55 V
+* source through 1 kOhm with stage 1's 50 fF of wiring.
+.subckt loop vdd vss pd samp=0 amp=0 fb=0 level=0.55
+xbias pd vbn vbp vbcn vbcp vdd vss bias
+vcm cm_source vss 0.55
+rcm cm_source cm 100
+xcm_decouple cm vss cap_cmim w=81.6u l=81.6u
+vrp rp_source vss 0.8
+rrp rp_source rp 100
+xrp_decouple rp vss cap_cmim w=81.6u l=81.6u
+vrn rn_source vss 0.3
+rrn rn_source rn 100
+xrn_decouple rn vss cap_cmim w=81.6u l=81.6u
+vout1 out1_source vss 0.55
+rout1 out1_source out1 1k
+xwire_out1 out1 vss cparasitic c=50f
+
+* probes: series voltage and shunt current at the OTA output and at its vbcn pin
+xota cm x probe vbn vbp bcn_gate vbcp vdd vss ota2
+vprobe out probe dc 0 ac 1
+iprobe vss probe dc 0 ac 0
+vprobe_bcn bcn_gate vbcn dc 0 ac 0
+iprobe_bcn vss vbcn dc 0 ac 0
+
+* stage 2
+vsh sh vss {vdd*samp}
+vshb shb vss {vdd*(1-samp)}
+vtx tx vss {vdd*max(samp,amp)}
+vtxb txb vss {vdd*(1-max(samp,amp))}
+vtc tc vss {vdd*fb}
+vtcb tcb vss {vdd*(1-fb)}
+vbin bin vss {vdd*samp}
+vbinb binb vss {vdd*(1-samp)}
+vbout bout vss {vdd*max(amp,fb)}
+vboutb boutb vss {vdd*(1-max(amp,fb))}
+vb1o b1o vss {vdd*fb}
+vb1ob b1ob vss {vdd*(1-fb)}
+vref ref vss {vdd*amp}
+vrefb refb vss {vdd*(1-amp)}
+xcaps out1 out x cm rp rn sh shb tx txb tc tcb bin binb bout boutb b1o b1ob
++ ref refb vss vdd ref refb vss vdd vdd vss s2_caps
+vsel1 sel1 vss {vdd*samp}
+vsel1b sel1b vss {vdd*(1-samp)}
+vsel2 sel2 vss {vdd*fb}
+vsel2b sel2b vss {vdd*(1-fb)}
+vtrk trk vss {vdd*max(samp,fb)}
+vtrkb trkb vss {vdd*(1-max(samp,fb))}
+xselhi out1 out vthp sel1 sel1b sel2 sel2b trk trkb hi_sig hi_ref vdd vss cmp_select
+xsello out1 out vthn sel1 sel1b sel2 sel2b trk trkb lo_sig lo_ref vdd vss cmp_select
+vthp vthp vss 0.6125
+vthn vthn vss 0.4875
+xwire_out out vss cparasitic c=30f
+
+* X has no DC path outside sampling. A current of 1 uA/V times the low-passed
+* difference OUT - level sets the output level in DC and is gone above 1 uHz.
+vlevel level_ref vss {level}
+esense sense vss out level_ref 1
+rlow sense slow 1meg
+clow slow vss 1
+ghold vss x slow vss {1u*(1-samp)}
+.ends loop
+
+.if (part == 1)
+xsample vdd 0 pd loop samp=1
+.elseif (part == 2)
+xamp_low vdd 0 pd loop amp=1 level=0.30
+.elseif (part == 3)
+xamp_mid vdd 0 pd loop amp=1 level=0.55
+.elseif (part == 4)
+xamp_high vdd 0 pd loop amp=1 level=0.80
+.elseif (part == 5)
+xfeedback_low vdd 0 pd loop fb=1 level=0.30
+.elseif (part == 6)
+xfeedback_mid vdd 0 pd loop fb=1 level=0.55
+.elseif (part == 7)
+xfeedback_high vdd 0 pd loop fb=1 level=0.80
+.endif
 
 .control
-* voltage injection, then current injection
-ac dec 40 1 1g
-alter @vprobe_amp[acmag] = 0
-alter @iprobe_amp[acmag] = 1
-ac dec 40 1 1g
-
 * GAIN
-let gain_curve = db(ac1.v(gain_out))
+ac dec 40 1 1g
+let gain_lo_curve = db(v(out_low))
+let gain_curve = db(v(out_mid))
+let gain_hi_curve = db(v(out_high))
+let low_at_10hz = -1
 let mid_at_10hz = -1
+let high_at_10hz = -1
+meas ac low_at_10hz find gain_lo_curve at=10
 meas ac mid_at_10hz find gain_curve at=10
+meas ac high_at_10hz find gain_hi_curve at=10
 if mid_at_10hz > 0
   echo "gain_db = $&mid_at_10hz"
 end
-
-* LOOP GAIN FROM BOTH INJECTIONS (Tian's method, as in the stage-1 bench)
-let a1 = ac1.v(amp_probe)
-let b1 = ac1.v(amp_out)
-let i1 = -ac1.i(vprobe_amp)
-let a2 = v(amp_probe)
-let i2 = -i(vprobe_amp)
-let s_sum = (1 - i2)/a2
-let g_loop = -(i1 + s_sum*a1)/(b1 - a1)
-let t_amp = g_loop/(s_sum - g_loop + i2/a2)
-let t_amp_db = db(t_amp)
-let t_amp_deg = 180/pi*cph(t_amp)
-
-* PHASE MARGIN
-let unity_hz = -1
-let phase_at_unity = 0
-meas ac unity_hz when t_amp_db=0 cross=1
-meas ac phase_at_unity find t_amp_deg when t_amp_db=0 cross=1
-let pm = 180 + phase_at_unity
-let unity_mhz = unity_hz/1e6
-if unity_hz > 0
-  echo "pm_deg = $&pm"
-  echo "unity_mhz = $&unity_mhz"
+if low_at_10hz > 0
+  echo "gain_lo_db = $&low_at_10hz"
 end
+if high_at_10hz > 0
+  echo "gain_hi_db = $&high_at_10hz"
+end
+
+* RETURN RATIOS
+* Tian's method as in the stage-1 bench, with four AC runs that drive one
+* probe each: the OTA output by voltage, then by current, then the vbcn line
+* at the OTA's cascode gates the same two ways. The drives change by alter.
+* addicyc.loop reads every crossing from these curves, and its locked pm_deg
+* from the amplification loop at mid-scale.
+set names = ( sample amp_low amp_mid amp_high feedback_low feedback_mid feedback_high )
+set left = ( $names )
+set lasts = ( )
+foreach part 1 2 3 4 5 6 7
+  set name = $left[1]
+  shift left
+  alterparam part = $part
+  reset
+  ac dec 40 1 1g
+  set run1 = $curplot
+  alter @v.x{$name}.vprobe[acmag] = 0
+  alter @i.x{$name}.iprobe[acmag] = 1
+  ac dec 40 1 1g
+  set run2 = $curplot
+  alter @i.x{$name}.iprobe[acmag] = 0
+  alter @v.x{$name}.vprobe_bcn[acmag] = 1
+  ac dec 40 1 1g
+  set run3 = $curplot
+  alter @v.x{$name}.vprobe_bcn[acmag] = 0
+  alter @i.x{$name}.iprobe_bcn[acmag] = 1
+  ac dec 40 1 1g
+  let a1 = {$run1}.v(x{$name}.probe)
+  let b1 = {$run1}.v(x{$name}.out)
+  let i1 = -{$run1}.i(v.x{$name}.vprobe)
+  let a2 = {$run2}.v(x{$name}.probe)
+  let i2 = -{$run2}.i(v.x{$name}.vprobe)
+  let s_sum = (1 - i2)/a2
+  let g_loop = -(i1 + s_sum*a1)/(b1 - a1)
+  let t = g_loop/(s_sum - g_loop + i2/a2)
+  let out_re = real(t)
+  let out_im = imag(t)
+  let a1 = {$run3}.v(x{$name}.vbcn)
+  let b1 = {$run3}.v(x{$name}.bcn_gate)
+  let i1 = -{$run3}.i(v.x{$name}.vprobe_bcn)
+  let a2 = v(x{$name}.vbcn)
+  let i2 = -i(v.x{$name}.vprobe_bcn)
+  let s_sum = (1 - i2)/a2
+  let g_loop = -(i1 + s_sum*a1)/(b1 - a1)
+  let t = g_loop/(s_sum - g_loop + i2/a2)
+  let bcn_re = real(t)
+  let bcn_im = imag(t)
+  set lasts = ( $lasts $curplot )
+end
+
+* The last plot collects every loop's curves for wrdata.
+set wr_singlescale
+set wr_vecnames
+set columns = ( )
+foreach name $names
+  set run = $lasts[1]
+  shift lasts
+  let out_{$name}_re = {$run}.out_re
+  let out_{$name}_im = {$run}.out_im
+  let bcn_{$name}_re = {$run}.bcn_re
+  let bcn_{$name}_im = {$run}.bcn_im
+  set columns = ( $columns out_{$name}_re out_{$name}_im bcn_{$name}_re bcn_{$name}_im )
+end
+wrdata loops.dat $columns
 .endc

@@ -179,3 +179,33 @@ def test_missing_vbcn_loop_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert loop.main([str(tmp_path / "absent.dat")]) == 1
+
+
+def test_locked_loop_is_chosen_by_name(tmp_path):
+    _, heavy = two_pole_margin(3000, 1e4, 20e6)
+    _, light = two_pole_margin(3000, 1e4, 40e6)
+    loops = base_loops()
+    loops["out_amp_mid"] = poles(3000, 1e4, 20e6)
+    path = tmp_path / "loops.dat"
+    write(path, loops)
+    result = dict(loop.measure(*loop.read_loops(path), locked="amp_mid"))
+    assert result["pm_deg"] == pytest.approx(heavy, abs=0.3)
+    assert dict(loop.measure(*loop.read_loops(path)))["pm_deg"] == pytest.approx(light, abs=0.3)
+
+
+def test_locked_option_of_the_post_script(tmp_path, capsys):
+    _, heavy = two_pole_margin(3000, 1e4, 20e6)
+    loops = base_loops()
+    loops["out_amp_mid"] = poles(3000, 1e4, 20e6)
+    path = tmp_path / "loops.dat"
+    write(path, loops)
+    assert loop.main(["--locked", "amp_mid", str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_deg"]) == pytest.approx(heavy, abs=0.3)
+
+
+def test_unknown_locked_loop_fails(tmp_path):
+    path = tmp_path / "loops.dat"
+    write(path, base_loops())
+    assert loop.main(["--locked", "amp_low", str(path)]) == 1
+    assert loop.main(["--locked"]) == 2
