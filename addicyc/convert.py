@@ -91,9 +91,9 @@ def measure(table):
         after = falls[falls > rise]
         if after.size:
             pulses.append((rise, (rise + after[0]) / 2))
-    if len(pulses) < 1 + DC_INPUTS:
+    if len(pulses) < DC_INPUTS:
         raise MeasurementError(
-            f"{len(pulses)} codes after the power-down release, {1 + DC_INPUTS} needed")
+            f"{len(pulses)} codes after the power-down release, {DC_INPUTS} needed")
 
     phase = float(np.median(np.diff(rises))) / PHASES_PER_CONVERSION
     codes = []
@@ -105,11 +105,15 @@ def measure(table):
         codes.append(read_code(table, middle))
         ideals.append(ideal_code(table, sampled))
 
-    dc = range(1, 1 + DC_INPUTS)
+    # The first DC input is also the wake-up sample.
+    dc = range(DC_INPUTS)
+    wake = 0
     low = min(dc, key=lambda index: ideals[index])
     high = max(dc, key=lambda index: ideals[index])
     if ideals[high] - ideals[low] < 1:
         raise MeasurementError("the DC inputs do not span a code: no endpoint line")
+    if wake in (low, high):
+        raise MeasurementError("the wake-up sample is an endpoint of the line, so its error reads zero")
     slope = (codes[high] - codes[low]) / (ideals[high] - ideals[low])
 
     def error(index):
@@ -127,7 +131,7 @@ def measure(table):
     figures += [
         ("phase_ns", f"{phase * 1e9:.4f}"),
         ("dc_err_lsb", f"{max(abs(error(index)) for index in dc):.4f}"),
-        ("wake_err_lsb", f"{abs(error(0)):.4f}"),
+        ("wake_err_lsb", f"{abs(error(wake)):.4f}"),
         ("wake_code_us", f"{(rises[0] - release) * 1e6:.4f}"),
         ("power_uw", f"{trapezoid_mean(time, table['p_supply'], window_start, window_stop) * 1e6:.4f}"),
     ]

@@ -24,16 +24,17 @@ vsignallo sourcelo 0 0.4875
 rsignallo sourcelo in1lo 1k
 
 * CLOCK AND SELECTS
-* The first strobe decides on in2 (VCM, 62.5 mV inside both taps), so every
-* test strobe starts from not fired. A select opens 1 ns before its strobe
-* and closes as the comparator resets, 167 ns ahead of the next strobe.
-vclk clk 0 pulse(0 {vdd} 20n 1n 1n 166n 334n)
-vsel2 sel2 0 pwl(0 {vdd} 19n {vdd} 20n 0)
-vsel2b sel2b 0 pwl(0 0 19n 0 20n {vdd})
-vsel1 sel1 0 pwl(0 0 187n 0 188n {vdd} 353n {vdd} 354n 0)
-vsel1b sel1b 0 pwl(0 {vdd} 187n {vdd} 188n 0 353n 0 354n {vdd})
-vtrack track 0 pwl(0 {vdd} 19n {vdd} 20n 0 187n 0 188n {vdd} 353n {vdd} 354n 0)
-vtrackb trackb 0 pwl(0 0 19n 0 20n {vdd} 187n {vdd} 188n 0 353n 0 354n {vdd})
+* Search timeline: the operating point with the clock at 0.4 VDD, 166 ns of
+* reset with in1 selected, then the test strobe at 167 ns. A select opens
+* 1 ns before its strobe.
+.csparam supply = {vdd}
+vclk clk 0 pwl(0 {0.4*vdd} 1n 0 167n 0 168n {vdd})
+vsel2 sel2 0 pwl(0 0)
+vsel2b sel2b 0 pwl(0 {vdd})
+vsel1 sel1 0 pwl(0 {vdd} 166n {vdd} 167n 0)
+vsel1b sel1b 0 pwl(0 0 166n 0 167n {vdd})
+vtrack track 0 pwl(0 {vdd} 166n {vdd} 167n 0)
+vtrackb trackb 0 pwl(0 0 166n 0 167n {vdd})
 
 * COMPARATORS
 * The low comparator takes its tap on inp, so outp = 1 means fired on both.
@@ -55,20 +56,24 @@ save v(vdd) v(clk) v(outphi) v(readyhi) v(outplo) v(readylo) v(sighi) v(refhi) v
 * +-64 mV and halved 11 times (0.06 mV). A step counts a comparator as fired
 * when outp and ready are both high at the decode timeout, 10 ns after the
 * strobe, as the decode does.
+* The steps start from the operating point and take up to 20 ns a time step,
+* less than half the cost of the full timeline below. Against the full
+* timeline they moved no trip of samples 1 to 5 at the four corners by more
+* than 0.25 mV (design notes, "Comparator bench cost").
 let tap_hi = 0.6125
 let tap_lo = 0.4875
 let below_hi = -0.064
 let above_hi = 0.064
 let below_lo = -0.064
 let above_lo = 0.064
-let timeout = 364.5e-9
+let timeout = 177.5e-9
 let missed = 0
 repeat 11
   let level = tap_hi + (below_hi + above_hi) / 2
   alter vsignalhi dc = $&level
   let level = tap_lo + (below_lo + above_lo) / 2
   alter vsignallo dc = $&level
-  tran 1n 365n
+  tran 1n 178n 0 20n
   let window = time ge timeout
   let samples = length(time) * mean(window)
   let fired_hi = vecmin((v(outphi) gt v(vdd) / 2) and (v(readyhi) gt v(vdd) / 2) or (not window))
@@ -115,6 +120,19 @@ else
     echo "a trip point lies outside +-64 mV: hi $&offset_hi mV, lo $&offset_lo mV"
   end
 end
+
+* FULL TIMELINE
+* The first strobe decides on in2 (VCM, 62.5 mV inside both taps), so the
+* test strobe at 354 ns starts from not fired. A select opens 1 ns before its
+* strobe and closes as the comparator resets, 167 ns ahead of the next strobe.
+let timeout = 364.5e-9
+alter @vclk[pwl] = [ 0 0 20n 0 21n $&supply 187n $&supply 188n 0 354n 0 355n $&supply ]
+alter @vsel2[pwl] = [ 0 $&supply 19n $&supply 20n 0 ]
+alter @vsel2b[pwl] = [ 0 0 19n 0 20n $&supply ]
+alter @vsel1[pwl] = [ 0 0 187n 0 188n $&supply 353n $&supply 354n 0 ]
+alter @vsel1b[pwl] = [ 0 $&supply 187n $&supply 188n 0 353n 0 354n $&supply ]
+alter @vtrack[pwl] = [ 0 $&supply 19n $&supply 20n 0 187n 0 188n $&supply 353n $&supply 354n 0 ]
+alter @vtrackb[pwl] = [ 0 0 19n 0 20n $&supply 187n $&supply 188n 0 353n 0 354n $&supply ]
 
 * KICKBACK AT THE TRIP POINTS
 * Held sig minus ref just before the strobe, against its worst excursion

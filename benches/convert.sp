@@ -1,4 +1,4 @@
-* Whole converter: wake-up sample then eight DC inputs, from discharged nodes
+* Whole converter: eight DC inputs, the first also the wake-up sample, from discharged nodes
 
 * TIMING
 * Clock edges start at t0 + n*tper. PD is released 5 ns before the third
@@ -9,21 +9,22 @@
 .param trel = {t0 + 3*tper - 5n}
 .param ts0 = {t0 + 8*tper}
 .param tconv = {12*tper}
-.param tstop = {ts0 + 8*tconv + 21*tper}
+.param tstop = {ts0 + 7*tconv + 21*tper}
 
 * INPUTS
-* Wake-up code 700, then codes 2 to 1021 at their centres VRN + (k + 0.25) LSB.
+* Eight DC inputs at code centres VRN + (k + 0.25) LSB, codes 2 to 1021.
+* The first is also the wake-up sample. It lies inside the range, since an
+* endpoint of the line would read no error.
 * make convert-edges replaces this section with a second set of inputs.
 .param lsb = {0.5/1024}
-.param vk0 = {0.3 + 700.25*lsb}
+.param vk0 = {0.3 + 729.25*lsb}
 .param vk1 = {0.3 + 2.25*lsb}
 .param vk2 = {0.3 + 147.25*lsb}
 .param vk3 = {0.3 + 293.25*lsb}
 .param vk4 = {0.3 + 438.25*lsb}
 .param vk5 = {0.3 + 584.25*lsb}
-.param vk6 = {0.3 + 729.25*lsb}
-.param vk7 = {0.3 + 875.25*lsb}
-.param vk8 = {0.3 + 1021.25*lsb}
+.param vk6 = {0.3 + 875.25*lsb}
+.param vk7 = {0.3 + 1021.25*lsb}
 
 * SUPPLY, REFERENCES, INPUT
 vvdd vdd 0 {vdd}
@@ -41,8 +42,7 @@ vvin vin 0 pwl(0 {vk0}
 + {ts0+3.5*tconv} {vk3} {ts0+3.5*tconv+1n} {vk4}
 + {ts0+4.5*tconv} {vk4} {ts0+4.5*tconv+1n} {vk5}
 + {ts0+5.5*tconv} {vk5} {ts0+5.5*tconv+1n} {vk6}
-+ {ts0+6.5*tconv} {vk6} {ts0+6.5*tconv+1n} {vk7}
-+ {ts0+7.5*tconv} {vk7} {ts0+7.5*tconv+1n} {vk8})
++ {ts0+6.5*tconv} {vk6} {ts0+6.5*tconv+1n} {vk7})
 rvin vin vin_pin 1k
 
 * CONTROL PINS

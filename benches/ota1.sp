@@ -9,16 +9,21 @@ Stage-1 OTA: open-loop gain, and the loop in every configuration it sees
 * OTA's output resistance.
 .option rshunt=1e12
 
+* OPERATING POINT
+* Each AC run solves the operating point again by dynamic gmin stepping from
+* zero, about 2000 Newton iterations. noopiter skips the direct attempt
+* before it, which never converged here. keepopinfo keeps the first
+* operating point as a plot for the static errors.
+.option noopiter keepopinfo
+
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
 * PROBE DRIVES
 * Four AC runs drive one probe each: the OTA output by voltage, then by
 * current, then the vbcn line at the OTA's cascode gates the same two ways.
-.param out_v = 1
-.param out_i = 0
-.param bcn_v = 0
-.param bcn_i = 0
+* The control section moves the drive from probe to probe with alter, which
+* keeps the circuit parsed once.
 
 * OPEN-LOOP GAIN AT 0.30, 0.55 AND 0.80 V OUTPUT
 * The inverting input is servoed through ideal buffers and a 1 MOhm, 1 F low
@@ -63,10 +68,10 @@ xwire_in in vss cparasitic c=50f
 
 * probes: series voltage and shunt current at the OTA output and at its vbcn pin
 xota cm x probe vbn vbp bcn_gate vbcp_bias vdd vss ota1
-vprobe out probe dc 0 ac {out_v}
-iprobe vss probe dc 0 ac {out_i}
-vprobe_bcn bcn_gate vbcn dc 0 ac {bcn_v}
-iprobe_bcn vss vbcn dc 0 ac {bcn_i}
+vprobe out probe dc 0 ac 1
+iprobe vss probe dc 0 ac 0
+vprobe_bcn bcn_gate vbcn dc 0 ac 0
+iprobe_bcn vss vbcn dc 0 ac 0
 
 * stage 1
 vsh sh vss {vdd*samp}
@@ -129,18 +134,34 @@ xfeedback_mid vdd 0 pd loop fb=1 hold1=1 level=0.55
 xfeedback_high vdd 0 pd loop fb=1 hold1=1 level=0.80
 
 .control
+set names = ( sample amp_low amp_mid amp_high stage2_low stage2_mid stage2_high feedback_low feedback_mid feedback_high )
 ac dec 40 1 1g
-alterparam out_v = 0
-alterparam out_i = 1
-reset
+
+* STATIC ERROR
+* How far the inverting input moves from its mid-scale value to hold OUT at
+* 0.30 and at 0.80 V, from the servoed operating point of the gain setups.
+let static_lo_uv = abs(op1.v(xgain_low.inn) - op1.v(xgain_mid.inn)) / 1u
+let static_hi_uv = abs(op1.v(xgain_high.inn) - op1.v(xgain_mid.inn)) / 1u
+let level_lo = op1.v(out_low)
+let level_hi = op1.v(out_high)
+echo "output levels $&level_lo V and $&level_hi V"
+echo "static_lo_uv = $&static_lo_uv"
+echo "static_hi_uv = $&static_hi_uv"
+
+foreach name $names
+  alter @v.x{$name}.vprobe[acmag] = 0
+  alter @i.x{$name}.iprobe[acmag] = 1
+end
 ac dec 40 1 1g
-alterparam out_i = 0
-alterparam bcn_v = 1
-reset
+foreach name $names
+  alter @i.x{$name}.iprobe[acmag] = 0
+  alter @v.x{$name}.vprobe_bcn[acmag] = 1
+end
 ac dec 40 1 1g
-alterparam bcn_v = 0
-alterparam bcn_i = 1
-reset
+foreach name $names
+  alter @v.x{$name}.vprobe_bcn[acmag] = 0
+  alter @i.x{$name}.iprobe_bcn[acmag] = 1
+end
 ac dec 40 1 1g
 
 * GAIN
@@ -170,7 +191,6 @@ end
 * (Tian's method). addicyc.loop reads every crossing from these curves.
 set wr_singlescale
 set wr_vecnames
-set names = ( sample amp_low amp_mid amp_high stage2_low stage2_mid stage2_high feedback_low feedback_mid feedback_high )
 set columns = ( )
 foreach name $names
   let a1 = ac1.v(x{$name}.probe)

@@ -17,8 +17,8 @@ LSB = (VRP - VRN) / 1024
 RELEASE = 0.4e-6
 FIRST_SAMPLE = RELEASE + 0.9e-6
 WAKE_CODE_US = (0.9e-6 + 19 * PHASE) * 1e6
-WAKE_INPUT = 600
-DC_INPUTS = [16, 157, 299, 440, 583, 724, 866, 1007]
+# The first DC input is also the wake-up sample.
+INPUTS = [600, 16, 157, 299, 440, 724, 866, 1007]
 COLUMNS = ["time", "vdd", "pd", "dvalid"] + [f"dout{bit}" for bit in range(10)] + [
     "vin", "vrp", "vrn", "p_supply"]
 
@@ -33,7 +33,7 @@ def step_wave(levels, start_level):
 
 def write_convert(path, inputs, codes, vdd=1.2, power=None, release=True, columns=None,
                   swap_msb_lsb=False, header=True, mutate=None, dout_change=-5e-9):
-    """Synthetic convert.dat: one code per input, first the wake-up sample."""
+    """Synthetic convert.dat: one code per input, the first also the wake-up sample."""
     samples = [FIRST_SAMPLE + index * 12 * PHASE for index in range(len(inputs))]
     rises = [sample + 19 * PHASE for sample in samples]
     stop = rises[-1] + 2 * PHASE
@@ -97,9 +97,8 @@ def measured(tmp_path, inputs, codes, **options):
 # IDEAL CONVERTER
 
 def test_ideal_codes_give_zero_error_and_wake_time(tmp_path):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    figures = measured(tmp_path, inputs, inputs)
-    for number, position in enumerate(inputs, 1):
+    figures = measured(tmp_path, INPUTS, INPUTS)
+    for number, position in enumerate(INPUTS, 1):
         assert figures[f"code_{number}"] == position
         assert figures[f"ideal_code_{number}"] == pytest.approx(position, abs=1e-3)
     assert figures["dc_err_lsb"] == 0
@@ -109,33 +108,30 @@ def test_ideal_codes_give_zero_error_and_wake_time(tmp_path):
 
 
 def test_signoff_folder_is_read(tmp_path):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    write_convert(tmp_path / "convert.dat", inputs, inputs)
+    write_convert(tmp_path / "convert.dat", INPUTS, INPUTS)
     code, figures = run(environment={"SIGNOFF_DIR": str(tmp_path)})
     assert code == 0
     assert figures["dc_err_lsb"] == 0
 
 
 def test_columns_are_found_by_name(tmp_path):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    codes = [WAKE_INPUT + 1] + DC_INPUTS
+    codes = [INPUTS[0] + 1] + INPUTS[1:]
     shuffled = list(reversed(COLUMNS[1:])) + COLUMNS[:1]
-    figures = measured(tmp_path, inputs, codes, columns=shuffled)
-    assert figures["code_1"] == WAKE_INPUT + 1
+    figures = measured(tmp_path, INPUTS, codes, columns=shuffled)
+    assert figures["code_1"] == INPUTS[0] + 1
+    assert figures["code_2"] == INPUTS[1]
     assert figures["wake_err_lsb"] == pytest.approx(1, abs=1e-9)
-    assert figures["dc_err_lsb"] == 0
+    assert figures["dc_err_lsb"] == pytest.approx(1, abs=1e-9)
 
 
 def test_codes_are_read_in_the_middle_of_the_pulse(tmp_path):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    figures = measured(tmp_path, inputs, inputs, dout_change=PHASE / 4)
+    figures = measured(tmp_path, INPUTS, INPUTS, dout_change=PHASE / 4)
     assert figures["dc_err_lsb"] == 0
-    assert figures["code_2"] == DC_INPUTS[0]
+    assert figures["code_2"] == INPUTS[1]
 
 
 def test_logic_threshold_follows_supply(tmp_path):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    figures = measured(tmp_path, inputs, inputs, vdd=1.08)
+    figures = measured(tmp_path, INPUTS, INPUTS, vdd=1.08)
     assert figures["dc_err_lsb"] == 0
     assert figures["wake_code_us"] == pytest.approx(WAKE_CODE_US, abs=1e-4)
 
@@ -145,17 +141,15 @@ def test_logic_threshold_follows_supply(tmp_path):
 def test_transition_errors_of_four_tenths_stay_within_one_lsb(tmp_path):
     # The inputs sit at code centres (k + 0.25 LSB), so transition errors below half an LSB
     # leave every code in place.
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    shifts = [0.4, -0.4, 0.4, -0.4, 0.4, -0.4, 0.4, -0.4, 0.4]
-    codes = [math.floor(position + 0.25 + 0.25 + shift) for position, shift in zip(inputs, shifts)]
-    figures = measured(tmp_path, inputs, codes)
+    shifts = [0.4, -0.4, 0.4, -0.4, 0.4, -0.4, 0.4, -0.4]
+    codes = [math.floor(position + 0.25 + 0.25 + shift) for position, shift in zip(INPUTS, shifts)]
+    figures = measured(tmp_path, INPUTS, codes)
     assert figures["dc_err_lsb"] <= 1
     assert figures["wake_err_lsb"] <= 1
 
 
 def test_gain_and_offset_are_removed_exactly(tmp_path):
-    dc = [16, 148, 280, 412, 544, 676, 808, 1000]
-    inputs = [512] + dc
+    inputs = [544, 16, 148, 280, 412, 676, 808, 1000]
     codes = [int(0.75 * position + 7) for position in inputs]
     figures = measured(tmp_path, inputs, codes)
     assert figures["dc_err_lsb"] == 0
@@ -164,48 +158,54 @@ def test_gain_and_offset_are_removed_exactly(tmp_path):
     codes[0] += 2
     figures = measured(tmp_path, inputs, codes)
     assert figures["wake_err_lsb"] == pytest.approx(2, abs=1e-9)
+    assert figures["dc_err_lsb"] == pytest.approx(2, abs=1e-9)
 
 
 def test_endpoints_are_the_extreme_inputs_not_the_first_and_last(tmp_path):
-    dc = [280, 16, 544, 1000, 148, 676, 412, 808]
-    inputs = [512] + dc
+    inputs = [280, 16, 544, 1000, 148, 676, 412, 808]
     codes = [int(0.75 * position + 7) for position in inputs]
-    codes[1 + dc.index(16)] += 2
+    codes[inputs.index(16)] += 2
     figures = measured(tmp_path, inputs, codes)
     # Line through (16, 21) and (1000, 757); the next input up is furthest below it.
     assert figures["dc_err_lsb"] == pytest.approx(2 * (1000 - 148) / (1000 - 16), abs=1e-3)
 
 
 @pytest.mark.parametrize("errors, worst", [
-    ({2: 1}, 1),
-    ({2: 3, 5: -1}, 3),
-    ({2: -1, 5: 3}, 3),
-    ({2: -3, 5: 1}, 3),
-    ({2: 1, 5: -3}, 3),
+    ({3: 1}, 1),
+    ({3: 3, 6: -1}, 3),
+    ({3: -1, 6: 3}, 3),
+    ({3: -3, 6: 1}, 3),
+    ({3: 1, 6: -3}, 3),
 ])
 def test_worst_middle_error(tmp_path, errors, worst):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    codes = list(inputs)
+    codes = list(INPUTS)
     for index, error in errors.items():
-        codes[1 + index] += error
-    figures = measured(tmp_path, inputs, codes)
+        codes[index] += error
+    figures = measured(tmp_path, INPUTS, codes)
     assert figures["dc_err_lsb"] == pytest.approx(worst, abs=1e-9)
     assert figures["wake_err_lsb"] == 0
 
 
 @pytest.mark.parametrize("error", [2, -2])
 def test_wake_error_either_sign(tmp_path, error):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    codes = [WAKE_INPUT + error] + DC_INPUTS
-    figures = measured(tmp_path, inputs, codes)
+    codes = [INPUTS[0] + error] + INPUTS[1:]
+    figures = measured(tmp_path, INPUTS, codes)
     assert figures["wake_err_lsb"] == pytest.approx(2, abs=1e-9)
-    assert figures["dc_err_lsb"] == 0
+    assert figures["dc_err_lsb"] == pytest.approx(2, abs=1e-9)
+
+
+@pytest.mark.parametrize("inputs", [
+    [16, 600, 157, 299, 440, 724, 866, 1007],
+    [1007, 16, 157, 299, 440, 724, 866, 600],
+])
+def test_wake_sample_at_an_endpoint_fails(tmp_path, inputs):
+    # An endpoint lies on the line by construction, so its error would read zero.
+    assert_fails(write_convert(tmp_path / "convert.dat", inputs, inputs))
 
 
 def test_msb_and_lsb_are_not_interchangeable(tmp_path):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    straight = measured(tmp_path, inputs, inputs)
-    swapped = measured(tmp_path, inputs, inputs, swap_msb_lsb=True)
+    straight = measured(tmp_path, INPUTS, INPUTS)
+    swapped = measured(tmp_path, INPUTS, INPUTS, swap_msb_lsb=True)
     assert straight["code_3"] == 157
     assert swapped["code_3"] == 157 - 1 + 512
     assert swapped["dc_err_lsb"] > 2
@@ -214,13 +214,12 @@ def test_msb_and_lsb_are_not_interchangeable(tmp_path):
 # POWER
 
 def window():
-    rises = [FIRST_SAMPLE + index * 12 * PHASE + 19 * PHASE for index in range(9)]
+    rises = [FIRST_SAMPLE + index * 12 * PHASE + 19 * PHASE for index in range(len(INPUTS))]
     return rises[2], rises[-1]
 
 
 def test_constant_power(tmp_path):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    figures = measured(tmp_path, inputs, inputs, power=[(0.0, 87e-6)])
+    figures = measured(tmp_path, INPUTS, INPUTS, power=[(0.0, 87e-6)])
     assert figures["power_uw"] == pytest.approx(87, abs=1e-3)
 
 
@@ -228,8 +227,7 @@ def test_power_outside_the_window_is_ignored(tmp_path):
     start, stop = window()
     power = [(0.0, 400e-6), (start - PHASE, 400e-6), (start - PHASE + 1e-12, 116e-6),
              (stop + 10e-9, 116e-6), (stop + 10e-9 + 1e-12, 900e-6)]
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    figures = measured(tmp_path, inputs, inputs, power=power)
+    figures = measured(tmp_path, INPUTS, INPUTS, power=power)
     assert figures["power_uw"] == pytest.approx(116, abs=1e-3)
 
 
@@ -237,8 +235,7 @@ def test_unequal_power_inside_the_window(tmp_path):
     start, stop = window()
     middle = start + (stop - start) / 4
     power = [(0.0, 100e-6), (middle, 100e-6), (middle + 1e-12, 300e-6)]
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    figures = measured(tmp_path, inputs, inputs, power=power)
+    figures = measured(tmp_path, INPUTS, INPUTS, power=power)
     assert figures["power_uw"] == pytest.approx(100 / 4 + 300 * 3 / 4, abs=1e-3)
 
 
@@ -268,15 +265,13 @@ def test_empty_file_fails(tmp_path):
 
 
 def test_missing_header_fails(tmp_path):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    assert_fails(write_convert(tmp_path / "convert.dat", inputs, inputs, header=False))
+    assert_fails(write_convert(tmp_path / "convert.dat", INPUTS, INPUTS, header=False))
 
 
 @pytest.mark.parametrize("column", ["p_supply", "dout9", "vin", "dvalid", "time"])
 def test_missing_column_fails(tmp_path, column):
-    inputs = [WAKE_INPUT] + DC_INPUTS
     columns = [name for name in COLUMNS if name != column]
-    assert_fails(write_convert(tmp_path / "convert.dat", inputs, inputs, columns=columns))
+    assert_fails(write_convert(tmp_path / "convert.dat", INPUTS, INPUTS, columns=columns))
 
 
 @pytest.mark.parametrize("damage", [
@@ -285,8 +280,7 @@ def test_missing_column_fails(tmp_path, column):
     lambda fields: fields[:3] + ["nan"] + fields[4:],
 ])
 def test_garbled_row_fails(tmp_path, damage):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    path = write_convert(tmp_path / "convert.dat", inputs, inputs)
+    path = write_convert(tmp_path / "convert.dat", INPUTS, INPUTS)
     lines = path.read_text().splitlines()
     middle = len(lines) // 2
     lines[middle] = " ".join(damage(lines[middle].split()))
@@ -295,28 +289,24 @@ def test_garbled_row_fails(tmp_path, damage):
 
 
 def test_no_release_fails(tmp_path):
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    assert_fails(write_convert(tmp_path / "convert.dat", inputs, inputs, release=False))
+    assert_fails(write_convert(tmp_path / "convert.dat", INPUTS, INPUTS, release=False))
 
 
 def test_power_down_low_from_the_start_fails(tmp_path):
     def low(table):
         table["pd"][:] = 0.0
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    assert_fails(write_convert(tmp_path / "convert.dat", inputs, inputs, mutate=low))
+    assert_fails(write_convert(tmp_path / "convert.dat", INPUTS, INPUTS, mutate=low))
 
 
-def test_eight_codes_fail(tmp_path):
-    inputs = [WAKE_INPUT] + DC_INPUTS[:7]
-    assert_fails(write_convert(tmp_path / "convert.dat", inputs, inputs))
+def test_seven_codes_fail(tmp_path):
+    assert_fails(write_convert(tmp_path / "convert.dat", INPUTS[:7], INPUTS[:7]))
 
 
 def test_codes_before_the_release_do_not_count(tmp_path):
     def late(table):
         release = FIRST_SAMPLE + 19 * PHASE + 2 * PHASE
         table["pd"] = np.where(table["time"] < release, table["vdd"], 0.0)
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    assert_fails(write_convert(tmp_path / "convert.dat", inputs, inputs, mutate=late))
+    assert_fails(write_convert(tmp_path / "convert.dat", INPUTS, INPUTS, mutate=late))
 
 
 def test_dout_between_levels_fails(tmp_path):
@@ -324,5 +314,4 @@ def test_dout_between_levels_fails(tmp_path):
         rise = FIRST_SAMPLE + 4 * 12 * PHASE + 19 * PHASE
         pulse = (table["time"] > rise) & (table["time"] < rise + PHASE)
         table["dout3"][pulse] = 0.55
-    inputs = [WAKE_INPUT] + DC_INPUTS
-    assert_fails(write_convert(tmp_path / "convert.dat", inputs, inputs, mutate=weak))
+    assert_fails(write_convert(tmp_path / "convert.dat", INPUTS, INPUTS, mutate=weak))
