@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/addicyc.toml
 
-.PHONY: all rtl test convert convert-edges mismatch results layout layout-picture clean
+.PHONY: all rtl test convert convert-edges mismatch crossed-sweep results layout layout-picture clean
 
 all: rtl
 
@@ -14,29 +14,41 @@ build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	iverilog -g2012 -Wall -o $@ $<
 
 # LAYOUT
-# The kit's PCells need its KLayout path. doc/s1_caps_layout.png is committed and
-# remade from the built GDS by layout-picture.
+# The kit's PCells need its KLayout path. doc/s1_caps_layout.png and doc/ota1_layout.png
+# are committed and remade from the built GDS by layout-picture.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-layout: build/layout/s1_caps.gds
+layout: build/layout/s1_caps.gds build/layout/ota1.gds build/extracted/ota1_merged.spice
 
-build/layout/s1_caps.gds: layout/s1_caps.py ip/s1_caps.spice
+build/layout/%.gds: layout/%.py ip/%.spice
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -r $< -rd out=$@
 
-layout-picture: build/layout/s1_caps.gds
-	$(KLAYOUT) -r layout/s1_caps_png.py -rd gds=$< -rd png=doc/s1_caps_layout.png \
-	  -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd width=700 -rd height=860
+# Magic's extraction of ota1 has one device a finger. The benches simulate it with the
+# parallel fingers merged, which signoff matches against the schematic again.
+build/extracted/ota1_merged.spice: build/layout/ota1.gds ip/ota1.spice layout/merge_fingers.py
+	signoff extract -D ota1_extracted= signoff/ota1.toml ota1
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota1.spice $@
+
+layout-picture: build/layout/s1_caps.gds build/layout/ota1.gds
+	$(KLAYOUT) -r layout/layout_png.py -rd gds=build/layout/s1_caps.gds -rd png=doc/s1_caps_layout.png \
+	  -rd lyp=$(LYP) -rd width=700 -rd height=860
+	$(KLAYOUT) -r layout/layout_png.py -rd gds=build/layout/ota1.gds -rd png=doc/ota1_layout.png \
+	  -rd lyp=$(LYP) -rd width=1100 -rd height=320
 
 # CHECKS
+# Every configuration in signoff/, the converter's last. Each one runs even when
+# one before it failed, and the target fails if any did.
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml))) $(CONFIG)
+
 test: rtl layout
 	$(PYTHON) -m pytest -q
-	signoff run signoff/s1_caps.toml
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 CORNER ?= tt
 
-convert: rtl
+convert: rtl layout
 	signoff sim $(CONFIG) convert --corner $(CORNER)
 
 # SECOND INPUT SET
@@ -49,7 +61,7 @@ $(EDGES_DECK): benches/convert.sp tests/cases/convert_edges.sp
 	     /^\* INPUTS/ { printf "%s", inputs; skip = 1; next } \
 	     /^\* SUPPLY/ { skip = 0 } !skip' tests/cases/convert_edges.sp benches/convert.sp > $@
 
-convert-edges: rtl $(EDGES_DECK)
+convert-edges: rtl layout $(EDGES_DECK)
 	signoff sim -D convert_deck=$(EDGES_DECK) $(CONFIG) convert --corner $(CORNER) --out build/signoff/convert_edges_$(CORNER)
 
 # WHOLE-CONVERTER MISMATCH
@@ -57,6 +69,17 @@ convert-edges: rtl $(EDGES_DECK)
 # Not part of CI. The design notes record each seed's figures.
 mismatch: rtl layout
 	signoff sim $(CONFIG) convert --corner tt --samples 5 -j 6 --out build/signoff/mismatch
+
+# CROSSED CORNERS
+# Each block's shortest bench, and ota1's stability bench, at the four crossed corners of sweeps/crossed.toml,
+# one nominal run each, outside CI. The design notes record the figures.
+CROSSED_CORNERS := ff_hot_low ss_cold_high ff_cold_wcs ss_hot_bcs
+CROSSED_BENCHES := ota1_gain ota1 ota2 comparator decode startup powerdown
+
+crossed-sweep: rtl layout
+	status=0; for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 0 -j 1 \
+	    --out build/crossed/$${bench}_$$corner || status=1; done; done; exit $$status
 
 # README RESULTS
 # The results table in README.md is generated. signoff writes it as

@@ -46,11 +46,17 @@ xwire2 out2 0 cparasitic c=30f
 .save @n.xbias.xcore1.nsg13_lv_nmos[ids] @n.xbias.xcore2.nsg13_lv_nmos[ids]
 .save @n.xbias.xpcassink.nsg13_lv_nmos[ids] @n.xbias.xncasrep.nsg13_lv_nmos[ids]
 .save i(vota1_ground) i(vota2_ground)
+.save @n.xbias.xkickn.nsg13_lv_pmos[ids] @n.xbias.xkickp.nsg13_lv_nmos[ids]
+.save @n.xbias.xprechargen1.nsg13_lv_nmos[ids] @n.xbias.xprechargen2.nsg13_lv_nmos[ids]
+.save @n.xbias.xprechargep1.nsg13_lv_pmos[ids] @n.xbias.xprechargep2.nsg13_lv_pmos[ids]
 
 .control
 * Every supply and bias-branch current, and each OTA's ground current, must stay within 1 % of
 * its value at the end of the run from the reported time on. A current that ends
-* below 0.1 uA means the loop never started, and no figure is printed.
+* below 0.1 uA means the loop never started, and no settling time is printed.
+* At the end of each run the start-up aid's kick and precharge devices must be
+* off, and each OTA's supply current within its design range. Both are printed
+* even when the loop never started, so that a dead or stuck bias fails them.
 
 * RELEASE FROM POWER-DOWN
 tran 1n 6u uic
@@ -74,6 +80,23 @@ let settle_us = settle/1u
 if dead eq 0
   echo "settle_us = $&settle_us"
 end
+let aid = 0
+foreach name @n.xbias.xkickn.nsg13_lv_pmos[ids] @n.xbias.xkickp.nsg13_lv_nmos[ids] @n.xbias.xprechargen1.nsg13_lv_nmos[ids] @n.xbias.xprechargen2.nsg13_lv_nmos[ids] @n.xbias.xprechargep1.nsg13_lv_pmos[ids] @n.xbias.xprechargep2.nsg13_lv_pmos[ids]
+  let current = abs($name)
+  let final = current[length(current)-1]
+  echo "release: $name ends at $&final A"
+  if final gt aid
+    let aid = final
+  end
+end
+let aid_na = aid/1n
+let ota1_current = abs(i(vota1_sense))
+let ota2_current = abs(i(vota2_sense))
+let ota1_ua = ota1_current[length(ota1_current)-1]/1u
+let ota2_ua = ota2_current[length(ota2_current)-1]/1u
+echo "aid_na = $&aid_na"
+echo "ota1_ua = $&ota1_ua"
+echo "ota2_ua = $&ota2_ua"
 
 * SUPPLY RAMP WITH POWER-DOWN LOW
 alterparam ramp=1
@@ -99,4 +122,21 @@ let ramp_settle_us = settle/1u
 if dead eq 0
   echo "ramp_settle_us = $&ramp_settle_us"
 end
+let aid = 0
+foreach name @n.xbias.xkickn.nsg13_lv_pmos[ids] @n.xbias.xkickp.nsg13_lv_nmos[ids] @n.xbias.xprechargen1.nsg13_lv_nmos[ids] @n.xbias.xprechargen2.nsg13_lv_nmos[ids] @n.xbias.xprechargep1.nsg13_lv_pmos[ids] @n.xbias.xprechargep2.nsg13_lv_pmos[ids]
+  let current = abs($name)
+  let final = current[length(current)-1]
+  echo "ramp: $name ends at $&final A"
+  if final gt aid
+    let aid = final
+  end
+end
+let aid_na = aid/1n
+let ota1_current = abs(i(vota1_sense))
+let ota2_current = abs(i(vota2_sense))
+let ota1_ua = ota1_current[length(ota1_current)-1]/1u
+let ota2_ua = ota2_current[length(ota2_current)-1]/1u
+echo "aid_na = $&aid_na"
+echo "ota1_ua = $&ota1_ua"
+echo "ota2_ua = $&ota2_ua"
 .endc
