@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan by hand. A second reading of the plan added cases 12 to 15. The first whole converter was then reviewed from its own benches and waveforms (cases 16 to 20), and the work that follows it was reviewed against the built converter (cases 21 to 25). Each row gives the failing case found, its severity, the fix, and the bench or test in this repository that covers it. A bench named here runs in ``signoff run signoff/addicyc.toml`` at every corner unless the row says otherwise. Figures are in the results table of the README and in the design notes.
+The plan was reviewed before any circuit was drawn, by reviewers who had no part in it, working from the specification and the plan by hand. A second reading of the plan added cases 12 to 15. The first whole converter was then reviewed from its own benches and waveforms (cases 16 to 20), and the work that follows it was reviewed against the built converter (cases 21 to 25). The converter after its corners work was reviewed from its CI run, its waveforms and a DC sweep of ota1 (cases 26 to 35). Each row gives the failing case found, its severity, the fix, and the bench or test in this repository that covers it. A bench named here runs in ``signoff run signoff/addicyc.toml`` at every corner unless the row says otherwise. Figures are in the results table of the README and in the design notes.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +100,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 18
      - ota1 loses its gain at the residue rails at ss_hot (45.5 dB at 0.80 V output).
      - high
-     - Not fixed yet. The output stacks are to be re-biased for at least 60 dB at 0.30 and 0.80 V. No attempt is recorded.
-     - ota1 prints ``gain_lo_db`` and ``gain_hi_db`` at every corner, held by the project rows ota1_gain_low_rail and ota1_gain_high_rail, both in signoff/pending with their figures.
+     - Not fixed. Three attempts (wider PMOS cascodes, longer sinks, smaller shift resistors) each bought rail gain with mid-scale gain or one rail with the other, and none reached 60 dB at 0.80 V at 1.08 V and 85 C with the mid-scale gain above its limit (design notes, "Gain at the residue rails"). Case 29 reads the loss as a cost in SNDR, and the model takes the static errors.
+     - ota1 prints ``gain_lo_db`` and ``gain_hi_db`` at every corner, held by the project rows ota1_gain_low_rail and ota1_gain_high_rail, and signoff/crossed.toml holds them at ff_hot_low and ss_hot_bcs. All four rows stay in signoff/pending with their figures.
    * - 19
      - The convert deck ran through only on the inputs it was tuned with. With other DC inputs it stopped with "timestep too small" 0.3 ns into a clock edge, at tt as at ff_cold.
      - high
@@ -115,13 +115,13 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 21
      - CI counts more whole-converter runs than planned, and the drawn core makes each dearer.
      - high
-     - Not fixed yet. A budget for the whole of CI of 200 CPU minutes and 30 minutes of wall time on 8 cores. The CI of 930b915, with s1_caps drawn and the compact logic, took 232 CPU minutes and 31.4 min of wall time.
-     - Comes with the corners-and-layout work, measured by ``.ci/run`` with the drawn core in place. ``.ci/run`` prints its CPU time, and the miss is listed as ci_budget in signoff/pending.
+     - Partly fixed, with case 32. A budget for the whole of CI of 200 CPU minutes and 30 minutes of wall time on 8 cores, measured with ota1 and s1_caps drawn. ota1's extraction is simulated with its fingers merged, 0.85 % dearer than the schematic in convert.
+     - ``.ci/run`` prints its CPU time. The figures of the final CI run are in the design notes, "Run time".
    * - 22
      - The stability exit test cannot see the ring. ``cross=1`` reads only the first 0 dB crossing.
      - high
-     - Fixed for ota1. addicyc.loop reads every crossing, the margin at each, the gain margin and the loop-gain peak beyond twice the first crossing, and each loop has a second probe that breaks vbcn. settle prints the ring's Q from the transient. ota2 still has one configuration and is listed as ota2_loads in signoff/pending.
-     - ota1 and settle at every corner, with the project rows named in case 16; tests/test_loop.py checks the reading on loops with a known answer, a resonance past crossover among them.
+     - Fixed. addicyc.loop reads every crossing, the margin at each, the gain margin and the loop-gain peak beyond twice the first crossing, and each loop has a second probe that breaks vbcn. settle prints the ring's Q from the transient. ota2's bench now builds every configuration of stage 2 with its real loads in the same way.
+     - ota1 and ota2 at every corner, with the project rows named in case 16 and their ota2 counterparts; tests/test_loop.py checks the reading on loops with a known answer, a resonance past crossover among them.
    * - 23
      - The model needs parameters that its own bench never makes (the fixed shift, the droop and the slew rate).
      - high
@@ -130,10 +130,60 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 24
      - Two planted faults could not be caught as written.
      - medium
-     - Not fixed yet. A layout fault that LVS sees, and a model fault sized by estimate first.
-     - Comes with the layout and the model. The faults are listed in signoff/pending.
+     - Fixed for the layout: one C2 unit's lead on C1a's bottom-plate track, which LVS sees. The model fault comes with the model.
+     - The [[fault]] of signoff/s1_caps.toml (tests/faults/c2_unit_on_c1a.patch, build ``make layout``, caught by lvs). fault_model is listed in signoff/pending.
    * - 25
      - Drawing ota1 breaks the start-up bench, which probes a device inside ota1.
      - medium
      - Fixed. startup reads the current of each OTA's ground pin, which carries its tail and both mirror sinks, in place of a probe on ota1's tail device.
      - startup at every corner (bias_startup and bias_ramp_startup).
+   * - 26
+     - ota1 has no gain margin at ss_hot (66.997 dB against 66) and misses its locked row at ss_hot_bcs (65.88 dB), where the lower rppd raises the bias current by about 30 %.
+     - high
+     - Fixed. The PMOS cascodes are 108 um wide, at a lower density than the bias replica, so the folding sources leave their knee. ota1_gain is 67.93 dB at ss_hot and 66.95 dB at ss_hot_bcs on the extraction. The bias keeps its constant-gm core, since the kit's resistors all move the same way between corners (design notes, "Gain at mid-scale with margin").
+     - ota1 (ota1_gain at every corner, extracted), signoff/ota1.toml (the gain of ota1 alone on its extraction) and signoff/crossed.toml (ota1_gain at ff_hot_low and ss_hot_bcs), all in CI.
+   * - 27
+     - The residue's slow tail comes from the shared bias lines. At ss_cold OUT1 undershoots by 410 uV at 90 ns and recovers with about 60 ns, leaving 158 uV at 150 ns.
+     - high
+     - Fixed. vbcn rose by 58 mV and vbcp by 5 mV in A1, and OUT1 followed vbcp. Decoupling slowed both the tail and the bias start-up (1.37 us with 2 pF a line), since the lines' resistance, not their capacitance, sets the recovery. Both cascode lines now run at twice the core current from half the shift resistance. A1 at ss_cold is 78.6 uV on the extracted core, where a 1.2 pF load unit on OUT1 also keeps the ring of A1 at ff_cold at Q 0.70 (design notes, "The slow tail of the residue" and "The settling reading and slow tails").
+     - settle at every corner (residue_settling, err_uv of A1, F1 and A4), startup (bias_startup, bias_ramp_startup).
+   * - 28
+     - The settle bench's leak-free line can swallow a slow tail, which then reads as droop and passes.
+     - medium
+     - Fixed. The stretched phases last 2 us and the droop comes from their last 800 ns, where every tail of the bias lines has decayed. The old window of 400 to 1000 ns is printed beside it, so a tail shows as a difference between ``err_uv`` and ``err_short_fit_uv``.
+     - settle at every corner; tests/test_settle.py holds a slow tail of known size in both signs and a phase too short for the late window.
+   * - 29
+     - The rail gain costs SNDR, not DC accuracy: holding OUT at 0.80 V takes 267 uV more at the inverting input than mid-scale at ss_hot.
+     - medium
+     - The OTA's static error at both rails is measured for the model. The rail rows stay open with three recorded attempts (case 18).
+     - ota1 and benches/ota1_gain.sp print ``static_lo_uv`` and ``static_hi_uv`` at every corner (292 uV at 0.80 V at ss_hot on the extraction). The model takes them when it is built.
+   * - 30
+     - A configuration in signoff/ that CI does not run: signoff/crossed.toml included the whole configuration and added four corners.
+     - medium
+     - Fixed. signoff/crossed.toml is a configuration of its own with ota1, its bias, the gain bench and the two crossed corners that carry rows. The sweep over all four crossings is sweeps/crossed.toml, run by ``make crossed-sweep``.
+     - ``make test`` runs ``signoff run`` on every configuration in signoff/, crossed.toml among them. tests/test_make.py checks that each target that runs a bench builds what it needs.
+   * - 31
+     - The fixed residue shift clips the top of the range at ff_cold (1.33 LSB, the input at code 1021.25 reads 1023).
+     - medium
+     - Fixed. Most of the shift came from the sampling switch xsh at A1. Its dummy is now three quarters of its size, and shift_lsb is -0.45 at ss_cold and -0.19 at ff_cold on the extracted core (design notes, "Fixed residue shift").
+     - settle prints ``shift_lsb`` at every corner; convert's codes next to the top of the range in ``make convert-edges``.
+   * - 32
+     - CI cannot finish in 120 minutes on a machine with 2 cores (232 CPU minutes, with more to come).
+     - high
+     - Partly fixed. The comparator search starts each halving at the operating point (about 15 s a sample against 33), the convert deck converts eight inputs with the wake-up sample as the first, the ota1 bench moves its probe drives with ``alter``, and ota1's extraction is simulated with its fingers merged (design notes, "Run time").
+     - ``.ci/run`` prints its CPU time. The figures of the final CI run are in the design notes.
+   * - 33
+     - A command bench loses what signoff does for a deck ($ROOT and the controller's .vvp), and a failed characterisation voids every figure of convert.
+     - medium
+     - Not built yet. Comes with the model and its characterisation inside convert.
+     - model and agreement are listed in signoff/pending.
+   * - 34
+     - The suggested start-up fault cannot be caught: a stuck aid lets the bias settle fast at several times its current.
+     - medium
+     - Fixed. The startup bench prints the aid's kick and precharge currents and each OTA's supply current at the end of both runs, held by startup_aid_off, ota1_supply_current and ota2_supply_current. The planted fault gives the vbn detector a load that never trips.
+     - startup at every corner; the [[fault]] tests/faults/stuck_startup_aid.patch, which fails startup_aid_off at every corner.
+   * - 35
+     - The model would count the rail error twice, since a full-scale stage-1 run already holds the OTA's static error at 0.72 to 0.79 V.
+     - medium
+     - Not built yet. The model takes its shift from a run whose residues stay near mid-scale.
+     - Comes with the model, with a unit test that fails on a double count. model is listed in signoff/pending.

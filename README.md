@@ -72,10 +72,10 @@ Two commands, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make convert` | runs the whole converter at the typical corner on its default inputs (wake-up sample and eight DC inputs) and prints its figures |
-| `make test` | builds the controller and the s1_caps layout, runs the Python tests, `signoff run signoff/s1_caps.toml` and `signoff run signoff/addicyc.toml`; this is what CI runs |
+| `make convert` | builds the controller and the layouts, runs the whole converter at the typical corner on its default inputs (eight DC inputs, the first also the wake-up sample) and prints its figures |
+| `make test` | builds the controller and the layouts of s1_caps and ota1, runs the Python tests and `signoff run` on every configuration in signoff/ (crossed, ota1, s1_caps, then addicyc); this is what CI runs |
 
-`make convert CORNER=ff_cold` runs the converter at another corner, and `make convert-edges CORNER=...` runs it on a second set of DC inputs (tests/cases/convert_edges.sp) beside both stage-1 thresholds and next to both rails. `make mismatch` runs it at tt for five fixed mismatch seeds, six runs at once. None of these runs in CI. Their results are recorded in the design notes. `make results` copies the table of the last `signoff run` (build/signoff/addicyc/spec/table.md) into the results section above.
+`make convert CORNER=ff_cold` runs the converter at another corner, and `make convert-edges CORNER=...` runs it on a second set of DC inputs (tests/cases/convert_edges.sp) beside both stage-1 thresholds and next to both rails. `make mismatch` runs it at tt for five fixed mismatch seeds, six runs at once, and `make crossed-sweep` runs each block's shortest bench and ota1's stability bench at four crossed corners (sweeps/crossed.toml). None of these runs in CI. Their results are recorded in the design notes. `make results` copies the table of the last `signoff run` (build/signoff/addicyc/spec/table.md) into the results section above.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with d_cosim and Icarus Verilog (libvvp), Icarus Verilog 13, Python 3 with numpy and pytest, KLayout 0.30 for the layout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends with its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, which CI prints.
 
@@ -85,9 +85,10 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 |---|---|
 | ip/ | one SPICE subcircuit a block: leaf blocks listed in signoff/addicyc.toml, and the levels phases, stage1, stage2 and addicyc |
 | rtl/adc_ctrl.sv | the controller: phase sequence, decision capture and correction |
-| layout/ | KLayout scripts: s1_caps drawn from the kit's PCells (`make layout`), and its picture (`make layout-picture`) |
+| layout/ | KLayout scripts that draw s1_caps and ota1 from the kit's PCells (`make layout`), the merge of ota1's extracted fingers, and the pictures (`make layout-picture`) |
 | benches/ | ngspice decks, one a bench |
 | addicyc/ | the error budget (`python3 -m addicyc.budget`), and the readings of the convert, settle and ota1 benches (`addicyc.convert`, `addicyc.settle`, `addicyc.loop`) |
-| tests/ | pytest tests of the Python code, and the second set of convert inputs in tests/cases/ |
-| signoff/ | the sign-off configurations (the converter's, s1_caps's of kind analog, and crossed.toml for single runs at crossed corners outside CI), the copy of the locked limits, and the pending list |
-| doc/ | design notes, the design review table and the picture of the s1_caps layout |
+| tests/ | pytest tests of the Python code and of the make targets, the second set of convert inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations (the converter's, s1_caps's and ota1's of kind analog, and crossed.toml for the rows held at two crossed corners), the copy of the locked limits, and the pending list |
+| sweeps/ | crossed.toml, the configuration of `make crossed-sweep`, outside CI |
+| doc/ | design notes, the design review table and the pictures of the s1_caps and ota1 layouts |

@@ -30,6 +30,25 @@ The clock breakpoints and the 1 ns maximum step (below) were measured with `.opt
 | clock with a breakpoint every 0.1 ns of each edge | 59257 | 19563 | 319503 | 3727 s |
 | the same clock with the step held to 1 ns | 71199 | 18433 | 339611 | 3304 s |
 
+### Levers for the CI budget
+Each lever was measured on one thread against the same circuits, while other runs loaded the machine (8 to 12 on 8 cores), so the Newton iterations are the firmer measure. Times are user CPU.
+
+| bench | lever | before | after | check |
+|---|---|---|---|---|
+| comparator | every halving starts from the operating point with the clock at 0.4 VDD (Comparator bench cost, below) | 31.9 to 36.7 s a sample | 14.3 to 17.3 s | trips within 0.25 mV of the old ones on samples 1 to 5 at four corners |
+| convert | eight conversions, the wake-up sample the first of the eight DC inputs, 19.07 us in place of 21.07 us | 198025 Newton iterations, 31.7 min at tt | 179749, 26.1 min | tt: the same code for every shared input, dc_err_lsb 0.7134 and wake_code_us 4.0069 both times, power 118.2715 and 118.2479 uW |
+| ota1 | the probe drives move by `alter` of the sources' AC magnitudes, one parse in place of four, and `noopiter` | 5.4 to 7.7 min a corner | 4.3 to 7.8 min | the eight checked figures unchanged at printed precision at four corners, return ratios within 0.003 dB and 0.009 deg above -60 dB |
+| ota2 | one configuration at a time, as in Stage 2 below | about 1.5 min a corner | about 0.5 min | every printed figure identical at tt and ff_cold |
+| convert, settle, ota1 | ota1's extraction with its fingers merged (Stage 1, ota1 drawn) | 24.8 % more than the schematic | 0.85 % more | signoff matches the netlist against the schematic |
+
+With the wake-up input at code 729 and the second set's at 384, neither is an endpoint of the fit line, since an endpoint would always read zero error. addicyc.convert fails when the wake-up input is an endpoint. The power window now holds five whole conversions in place of six.
+
+We did not keep these:
+- trapezoidal integration with KLU in settle, at reltol = 1e-4. It took 48550 to 37509 Newton iterations at tt and 46353 to 36239 at ss_cold, and against a reltol = 1e-5 reference at tt it was 0.056 uV off in err_uv against 0.061 uV for the deck as it is. It was further off in err_f1 (0.22 against 0.16 uV) and err_a4 (0.10 against 0.06 uV), so it fails the rule that a lever may be no further off.
+- nodesets from a first solve in the ota1 bench. They converged in 30 to 45 iterations at tt and ss_hot against 2000, but failed at ss_cold, whose operating point lies up to 80 mV from ss_hot's at the same supply, and at ff_cold in the feedback loop.
+- source stepping for the ota1 and ota2 operating points, which converged to a wrong state (the servo latched with OUT near 0 V), and gminsteps, gminfactor, itl1, itl2 and optran settings, which gave no gain.
+- one bias instance shared between loops of the ota1 bench. A shared line loads the vbcn loop that bcn_peak_db measures.
+
 ## Comparator bench cost
 
 The comparator bench finds both trip points with 11 transients of 365 ns and then runs one transient for kickback and currents and one for decision time. At 20 to 40 s a sample it is over the CI budget of 15 s. We looked for a cheaper bench that prints the same figures. The reference runs are `signoff sim signoff/addicyc.toml comparator --corner C --samples 10` at each corner (schematic, seeds 1 to 10, folders build/reference/old_C). Each candidate deck ran directly in ngspice on the headers that those runs wrote, one run a thread while other jobs shared the machine, and the old deck run that way printed the same figures as signoff sim. Times below are user CPU seconds of one sample.
@@ -64,7 +83,7 @@ We ran two whole candidates on samples 1 to 5 at every corner. The first runs al
 
 Where a trip moved by one grid step, kickback moved by up to 0.18 mV and decision time by up to 16 ps, which is the resolution that the trip's grid gives those figures. The old trips are themselves fixed only to a few microvolts near a grid edge. At tt sample 3 the hi comparator at 618.938 mV did not fire with the lo comparator at 487.188 mV, as in the old search, and fired with lo at 487.125 mV, since both comparators share the ladder and VCM. A search that pairs the two levels differently can move a trip by one grid step whatever it simulates.
 
-We keep the bench as it is. No form of the search that we found comes near 15 s a sample while the trips stay within 0.1 mV of the old ones, and the candidate that passes saves a factor of 1.2 to 1.5 for a two-stage search. The comparator's share of the CI budget stays open.
+We first kept the bench as it was, since no search came near 15 s a sample with the trips within 0.1 mV of the old ones. The offset row judges a 3 sigma of about 30 mV against 50 mV, so a trip known to 0.5 mV is accurate enough, and the bench now runs the first candidate: all 11 halvings start from the operating point with the clock at 0.4 VDD, then 166 ns of reset, with steps of up to 20 ns. The kickback and decision runs keep the old timeline. Against the old deck on samples 1 to 5 at every corner (schematic, one run a thread, `signoff sim ... comparator --samples 5`), the largest trip difference was 0.25 mV (ff_cold sample 3, hi comparator), four grid steps, kickback moved by at most 0.23 mV, decision time by at most 20 ps, and the 3 sigma of each corner by at most 0.1 mV. A sample took 14.4, 14.3, 17.3 and 14.7 s at tt, ss_hot, ss_cold and ff_cold, against 32.9, 32.4, 36.7 and 31.9 s with the old deck in the same conditions.
 
 ## Simulation set-up
 
@@ -110,7 +129,7 @@ Three attempts at ss_cold on the usual inputs ran with the clock breakpoints and
 The deck now holds its step to 1 ns, about a ninth of the gap at ss_cold. With it the deck ran through at every corner on both sets of inputs (next note). At tt and ss_hot every code was the same as with the 5 ns step. At ff_cold three codes moved by one: code 4 became 3 on the usual set, and on the second set 3 became 2 and 642 became 641. At ff_cold the fixed residue shift of about 1.75 LSB puts the inputs at (k + 0.25) LSB almost exactly on a code transition, so a difference of a small part of an LSB in OUT1 picks the code there. Which of the two settings is nearer the truth needs the tight reference run that the logic rework brings. Its cost is in the run-time section.
 
 ### Two sets of DC inputs
-`make convert-edges` runs the convert deck with its inputs section replaced by tests/cases/convert_edges.sp. The second set has the wake-up sample at code 385, then codes 1, 383, 384, 511, 639, 640, 1000 and 1022, beside both stage-1 thresholds and next to both rails. A change to the simulator settings or to the circuit is kept only when both sets run through at every corner. The runs for the 1 ns maximum step, each through `signoff sim` on the schematic while six other ngspice runs shared the 8 cores (ss_cold on the usual set is the attempt above):
+`make convert-edges` runs the convert deck with its inputs section replaced by tests/cases/convert_edges.sp. The second set had the wake-up sample at code 385, then codes 1, 383, 384, 511, 639, 640, 1000 and 1022, beside both stage-1 thresholds and next to both rails. Since the deck converts eight inputs with the wake-up sample as the first of them (Run time, below), the second set is code 384, then 1, 383, 511, 639, 640, 1000 and 1022. A change to the simulator settings or to the circuit is kept only when both sets run through at every corner. The runs for the 1 ns maximum step, each through `signoff sim` on the schematic while six other ngspice runs shared the 8 cores (ss_cold on the usual set is the attempt above):
 
 | corner | inputs | dc_err_lsb | wake_err_lsb | wake_code_us | codes | CPU time |
 |---|---|---|---|---|---|---|
@@ -211,6 +230,8 @@ The kit-cell decode figures come from `signoff sim` runs of commit e878268 on th
 ### Fixed residue shift
 The settle bench drives VIN 245 mV above VCM, so every stage-1 decision is +1 and the ideal A4 residue is 16 (VIN - VCM) - 15 Vref = 170 mV. With single-finger 10 um transmission gates on the top plates, A4 ended 17.4 mV high, which is 2.2 LSB at the input. Each amplification after A1 added about 2.1 mV, A1 only 0.3 mV. The kit's model gives a single wide finger too little conduction and too much channel charge, so the transmission gates are now split into fingers of at most 2.5 um. A4 then ends 9.3 mV high, 1.2 LSB at the input (settle at tt, ``shift_lsb``), which is about the 1 LSB that the redundancy budget allows for all fixed shifts together. We also tried PMOS 1.5 times wider than NMOS on the top-plate switches, to balance their channel charge at VCM. The shift grew to 1.8 LSB, so that change was not kept.
 
+The review of the corners work found 1.33 LSB at ff_cold in CI, where the input at code 1021.25 read 1023. A private copy of the settle deck (schematic, 1 us stretch) at ff_cold put A1's leak-free value 1.16 mV high, 1.19 LSB at the input, so most of the shift comes from the sampling switch xsh, whose channel charge is large at 1.32 V and -40 C. Its dummy xshd was half its size. With xshd at three quarters of xsh (3 um) A1 read 0.67 LSB and A4 1.05 LSB at ff_cold, against 1.19 and 1.66 LSB with the half-size dummy, while ss_cold, where the switches carry little charge, stayed at 0.26 LSB. On the extracted ota1 and s1_caps, `signoff sim signoff/addicyc.toml settle` gives shift_lsb -0.45 at ss_cold and -0.19 at ff_cold with the final circuits, and 0.22 at tt with the 1 pF load unit of Stage 1, The settling reading and slow tails. s1_caps passes DRC, LVS and its capacitor ratio with the larger dummy.
+
 ### Residue settling at ff_cold
 After the transmission gates were split into fingers, the settle bench missed the 300 uV limit at ff_cold: A1 was 397 uV from its settled value 150 ns after the edge (A4 319 uV, F1 102 uV), while the other corners were far inside (tt 34 uV, ss_hot 69 uV, ss_cold 44 uV). We first took the error for a slow tail from ota1's cascode gate lines. That reading was wrong. The review of the first whole converter plotted the same waveforms, the gate lines are within 30 uV of final by 300 ns, and most of the error was hold droop. Gate tunnelling through the thin-oxide NMOS of the closed switches on X leaks about 0.67 nA at ff_cold, OUT1 droops 0.37 mV/us, and the bench compared with the end of a 1 us stretched phase. The rest was a ring of Q about 4.3 in A1. The next two notes give the fixes: the bench now takes its error against a leak-free value, and the OTA's mode is gone.
 
@@ -291,8 +312,66 @@ The CI run of 930b915 has the compact logic of "Compact phase driver and decode"
 
 residue_settling and residue_ring are met at every corner. Two figures miss margins the plan asks for on the schematic. A1 at ss_cold is 158 uV from its leak-free value against the 150 uV we design for, and A4 at ff_cold reads Q 0.86 against 0.8, from three extrema of -2.78 mV, 0.24 mV and -9 uV at 27, 39 and 45 ns, the last already on the stretch disturbance. Both stay in signoff/pending under design_targets.
 
+### Gain at mid-scale with margin
+ota1_gain was 66.997 dB at ss_hot, 3 mdB above the plan's 1 dB margin over its 66 dB limit, and 65.88 dB at the crossed corner ss_hot_bcs. The operating point of ota1 with its bias at ss_hot (schematic, a private copy of benches/ota1_gain.sp printing each device's ids, vds, vdss, gm and gds) shows where the output resistance goes. fold2 sits at 0.187 V against a vdss of 0.166 V and has 14 uS of output conductance, and the input pair adds 21.6 uS on the same folding node, so the PMOS half of the output resistance (about 7.6 MOhm) is held down by that node. The NMOS half is about the same. With bcs passives the rppd degeneration is 18 % lower and the bias current about 30 % higher, which moves every device toward moderate inversion and costs 1.1 dB at every sizing we tried. A constant-gm bias ties its current to the resistor by design, and the kit's rppd, rsil and rhigh all move the same way between res_bcs and res_wcs, so we kept the bias and bought the margin in the output stack.
+
+Each variant ran through benches/ota1_gain.sp (ota1 with its bias block, schematic) at every corner in seconds, from copies of ip/ under build/:
+
+| change | ss_hot | ss_hot_bcs | tt | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| none | 66.998 | 65.876 | 70.857 | 68.762 | 74.454 |
+| sinks 18 um / 2 um | 66.225 | 65.181 | 70.056 | 68.468 | not run |
+| sinks 13.5 um / 3 um | 67.480 | 66.300 | 71.401 | 69.225 | not run |
+| sinks 18 um / 4 um | 67.807 | 66.586 | 71.778 | 69.540 | 75.371 |
+| input pair at 1.5 um | 66.826 | 65.666 | 70.621 | not run | not run |
+| input pair at 2 um | 66.615 | 65.433 | 70.344 | not run | not run |
+| ncas2 54 um / 4 um | 67.112 | 66.011 | 70.981 | 69.323 | not run |
+| pcas1 and pcas2 90 um / 1 um | 67.502 | 66.452 | 71.280 | not run | not run |
+| pcas1 and pcas2 108 um / 1 um | 67.924 | 66.933 | 71.643 | 69.913 | not run |
+| pcas1 and pcas2 144 um / 1 um | 68.449 | 67.538 | 72.110 | 70.512 | not run |
+
+Wider PMOS cascodes run at a lower density than the bias replica, so their sources, the folding nodes, sit lower and the folding sources leave their knee. Longer sinks gain about as much, but they put four times the gate area on the mirror node, whose pole the stability note above already placed close to the crossover. We took pcas1 and pcas2 at 108 um / 1 um. 144 um gained 0.5 dB more, and its worst phase margin at ff_cold (ota1 bench, schematic) was 56.2 degrees against 57.6 degrees at 108 um and 60.4 degrees before. With the cascode lines of the next note, the final ota1 gives on its extraction (benches/ota1_gain.sp through signoff/addicyc.toml, `signoff sim`):
+
+| corner | gain at 0.30, 0.55, 0.80 V | static error at 0.30 and 0.80 V |
+|---|---|---|
+| tt | 66.93, 71.65, 68.94 dB | 69.2, 71.9 uV |
+| ss_hot | 55.73, 67.93, 43.58 dB | 132.4, 292.0 uV |
+| ss_cold | 69.11, 69.95, 66.11 dB | 82.1, 91.4 uV |
+| ff_cold | 74.21, 75.16, 74.43 dB | 45.9, 44.3 uV |
+
+The schematic gives the same gains within 4 mdB. signoff/crossed.toml gives 66.95 dB at ss_hot_bcs and 68.57 dB at ff_hot_low on the extraction. The static error is how far the inverting input moves from its mid-scale value to hold the output at 0.30 or 0.80 V, read from the servoed operating point. It includes the linear part of the finite gain.
+
 ### Gain at the residue rails
-At ss_hot ota1 gives 55.6 dB at 0.30 V and 45.6 dB at 0.80 V output, against 67 dB at mid-scale, and the project rows ota1_gain_low_rail and ota1_gain_high_rail ask for 60 dB. At 1.08 V the swing leaves about 0.28 V above 0.80 V for the folding source and the PMOS cascode and 0.30 V below 0.30 V for the sink and the NMOS cascode, about 0.14 V each, which is at the edge of saturation in weak inversion at 85 C (4 kT/q is 0.12 V). None of the changes above was aimed at this and none moved it by more than 3 dB. Re-biasing the stacks (the shift resistors of the bias and the replica densities, shared with ota2) has no recorded attempt yet, and both rows stay in signoff/pending with their figures.
+At ss_hot ota1 gave 55.6 dB at 0.30 V and 45.6 dB at 0.80 V output against 67 dB at mid-scale, and the project rows ota1_gain_low_rail and ota1_gain_high_rail ask for 60 dB. At 1.08 V the swing leaves about 0.28 V above 0.80 V for the folding source and the PMOS cascode, and 0.30 V below 0.30 V for the sink and the NMOS cascode. At 85 C the kit's vdss is 0.13 to 0.17 V for each of these devices at their densities, so one of each pair leaves saturation at the rail. We made three attempts, each at every corner with benches/ota1_gain.sp on the schematic:
+
+| attempt | ss_hot 0.30 / 0.55 / 0.80 V | ss_hot_bcs 0.30 / 0.55 / 0.80 V | ff_hot_low 0.30 / 0.80 V |
+|---|---|---|---|
+| before | 55.56 / 67.00 / 45.65 | 52.35 / 65.88 / 42.57 | 53.03 / 38.23 |
+| 1. PMOS cascodes 144 um, at half the replica's density | 55.91 / 68.45 / 42.13 | 52.63 / 67.54 / 39.56 | 53.33 / 35.03 |
+| 2. sinks 18 um / 4 um, a lower vdss and more intrinsic gain | 57.12 / 67.81 / 45.68 | 53.89 / 66.59 / 42.59 | 54.65 / 38.25 |
+| 3. shift resistors cut from 0.15 and 0.18 V to 0.11 and 0.14 V | 58.95 / 63.48 / 52.25 | 54.80 / 61.74 / 49.16 | 58.67 / 47.79 |
+| 3 with attempts 1 and 2, shifts 0.12 and 0.15 V | 60.08 / 67.30 / 49.67 | 55.49 / 65.76 / 46.81 | 59.59 / 42.42 |
+
+Attempt 1 moves headroom from the PMOS cascode to the folding source: mid-scale gains and the 0.80 V rail loses. Attempt 2 helps the low rail by 1.5 dB. Attempt 3 moves headroom from the current sources to the cascodes and buys rail gain with mid-scale gain, below the locked 66 dB at ss_hot_bcs. No sizing reaches 60 dB at 0.80 V at ss_hot with the mid-scale gain held, because the two PMOS devices need about 0.30 V and get 0.28 V. The rows stay in signoff/pending with the figures of the final OTA (55.7 and 43.6 dB at ss_hot). Reaching them needs another output stage or a narrower residue swing at low supply, which we leave as an open change of the plan. Finding 4 of the review of the corners work reads the rail loss as a cost in SNDR, not in DC accuracy, and the model is to take the static errors of the table above.
+
+### The slow tail of the residue
+The review of the corners work found OUT1 0.41 mV under its final value 90 ns into A1 at ss_cold, recovering with a time constant near 60 ns. We saved the four bias lines beside OUT1 in a private copy of the settle deck (schematic) at ss_cold. 10 to 30 ns into A1, vbcn rose by 58 mV and vbcp moved by 5 mV, while vbn and vbp moved by under 4 mV. OUT1's error at 90 to 200 ns followed vbcp at about -105 uV per mV. At 0.79 V, A1's full-scale residue sits at ota1's high rail, where pcas2 is close to its knee and passes a move of its gate to the output. Each cascode line is a diode-connected replica over an rppd shift resistor, about 50 to 60 kOhm in all, with 0.6 pF of cascode gates on it.
+
+Decoupling made the tail slower. With 2 pF from each of ota1's lines to its rail (0.5 pF at ota2), A1's settle figure read 30 uV at ss_cold, but its fitted droop was -246 uV/us where the leakage gives about -1 uV/us. The line had swallowed a tail of a few hundred nanoseconds. The same caps slowed the bias start-up to 1.37 us at ss_hot (0.5 us allowed), and 1 pF and 0.5 pF still gave 0.81 and 0.64 us. A kick of charge Q into a line of resistance R and capacitance C leaves (Q/C) exp(-t/RC) at time t, which at 150 ns grows with C for any C under about 100 pF at these resistances. So the line's resistance must fall, not its capacitance rise.
+
+Both cascode lines now run at twice the core current with half the shift resistance: two copies of core1 and core3 feed them, and their replicas are twice as wide at the same density. The DC levels and every gain above are unchanged. The start-up times are unchanged within 15 ns. At ss_cold A1 was 153 uV from final 150 ns into the phase with the old lines, 117 uV with vbcp at twice the current and 83 uV with both lines (schematic, private copy of the settle deck with the 1 us stretch). The two branches take about 7.8 uA more from the supply at tt, about 9.4 uW.
+
+### The settling reading and slow tails
+A line fitted to the late part of a stretched phase reads a tail that outlasts the window as droop. The stretched phases now last 2 us (the clock skips eleven edges), and addicyc.settle takes the droop from a line fitted to their last 800 ns, where a tail of 150 ns has decayed by e^-7. It also fits the old window of 400 to 1000 ns and prints that reading beside the first, as err_short_fit_uv and droop_short_fit_PHASE_uv_per_us, so a tail shows as a difference between the two. tests/test_settle.py holds a tail of 300 uV at 150 ns with a 150 ns time constant: the late line reads no droop and 300 uV of error, while the short fit reads more than 20 uV/us of droop and less error. A phase too short for the late window fails the reading.
+
+With the wider cascodes and the new lines, the extracted core rang more in A1 at ff_cold. The settle bench (`signoff sim signoff/addicyc.toml settle`, extracted ota1 and s1_caps) read ring_q_a1 0.73 with the half-size xsh dummy and 0.99 with the final one, against the row's 1 and the 0.8 we design for. The extrema of both runs were alike (12.5 mV, -0.7 mV, then 34 and 62 uV), and the third one, which sets the reading, falls where the disturbances of the stretch and of stage 2 sit. We raised ota1's load unit from 1 pF to 1.2 pF to take the reading off its limit. On the schematic the ring then resolved no longer at ff_cold (0.5, against 0.77 with 1 pF), and A1 at ss_cold settled to 101 uV against 84 uV. The final circuits give, on the extracted ota1 and s1_caps (`signoff sim signoff/addicyc.toml settle` and `ota1`), with both readings within 0.5 uV:
+
+| corner | err_uv A1, F1, A4 | short-window err_uv A1 | droop uV/us A1, F1, A4 | ring Q A1, F1, A4 | shift_lsb |
+|---|---|---|---|---|---|
+| ss_cold | 78.6, 27.2, 17.4 | 79.0 | 0.95, 0.84, 0.97 | 0.5, 0.5, 0.5 | -0.45 |
+| ff_cold | 83.4, 26.5, 66.6 | 83.4 | -380, -173, -380 | 0.70, 0.5, 0.5 | -0.19 |
+
+The ota1 bench with the 1.2 pF unit gives pm_deg 71.5 and 66.8 deg, pm_min_deg 65.1 and 59.2 deg and gm_min_db 28.0 and 22.8 dB at tt and ff_cold, with one crossing in every loop and the vbcn loop at -57.5 and -59.1 dB. The figures at every corner are in the README.
 
 ### Stage-1 capacitors drawn
 The layout of s1_caps is drawn by layout/s1_caps.py from the kit's PCells, and `make layout` writes it to build/layout/s1_caps.gds. The four 1 pF units sit in the middle of a 4 x 4 array of equal units on a 32 um pitch, C1a and C1b on one diagonal and the two halves of C2 on the other. The twelve dummies around them have both plates on vss, so LVS drops them as shorted. A TopMetal1 strap in the middle channel joins the top plates of C2a and C2b to X, and a TopMetal2 bridge over that strap joins C1a and C1b. Each core unit has one top-plate strap beside one edge of its bottom plate, so the stray capacitance from each bottom plate to the summing side is alike. The sixteen transmission gates stand in one row under the array with the finger counts that the tgate subcircuit computes, NMOS over a substrate tie and PMOS under a well tie, and reach a channel of Metal3 tracks through Metal2 risers. doc/s1_caps_layout.png shows the layout.
@@ -312,10 +391,58 @@ The remaining 0.06 % is mostly the 1.95 fF from OUT to X through the sampling sw
 
 The schematic lost its estimated wire loads on X, top1, bot2, bot1a and bot1b (20, 20, 15, 15 and 15 fF), since LVS refuses ideal elements. The extracted netlist has 47.5, 44.6, 64.8, 48.4 and 44.7 fF of wiring on those nets, counted to every other net, most of it from the Metal5 bottom plates and the switches' gates. s1_caps therefore has its layout key in signoff/addicyc.toml as well, ahead of ota1, and every bench of the converter that holds it (ota1, settle, convert and powerdown) simulates its extraction. `make test` builds the layout first.
 
+### ota1 drawn
+layout/ota1.py draws ota1 from the kit's PCells in three rows and reads every device of ip/ota1.spice when it runs. The input pair is interdigitated ABBA in one diffusion with a dummy finger at each end, whose gate and both sides are on the tail net, so LVS drops them. The tail is split into halves on either side of the pair. sink1, sink2, ncas1 and ncas2 stand side by side in the second row, and fold1, fold2, pcas1 and pcas2 in the NWell above, each pair in one orientation. Metal2 channels between the rows each hold a substrate tie, and a well tie runs along the top. The compensation unit stands to the right of the output devices. doc/ota1_layout.png shows it.
+
+Four drawing failures were met on the way. The parser first read every transistor's type from the wrong part of the model name. LVS kept the dummies while their gates were on vss, because they were not shorted devices. DRC found off-grid shapes at the capacitor leads until every rectangle was snapped to 5 nm. fold2 carried 18 fF more wiring than fold1, mostly from lying next to the tail track, and a 0.8 um track pitch with a 1 um gap beside the folding tracks brought the difference to 6 fF.
+
+Magic's extraction has one device a finger (about 190 for ota1). The convert deck at tt took 24.8 % more CPU time on it than on the schematic (1824.6 against 2277.9 s user time, two runs side by side on a loaded machine, the OTA before the changes of this work). `make layout` therefore extracts ota1 with `signoff extract` and merges parallel fingers into build/extracted/ota1_merged.spice (layout/merge_fingers.py, tested by tests/test_merge_fingers.py). signoff matches that netlist against the schematic and every bench that holds ota1 simulates it. With the wider PMOS cascodes and the new cascode lines, convert at tt then took 1941.2 s against 1924.9 s on the schematic, 0.85 % more, with identical codes and power.
+
+`signoff run signoff/ota1.toml` gives no DRC violation, an LVS match of 12 devices and 9 ports on the merged netlist, 9944 um2 and its gain row on the extraction (Results in the README). The same gain at ss_hot is 67.931 dB on the schematic, on Magic's netlist and on the merged one. The ota1 bench at tt (before the 1.2 pF unit) gave pm_deg 70.43 deg extracted against 70.07 deg on the schematic, pm_min_deg 64.26 against 63.84 deg, and gain_db 71.652 against 71.651 dB.
+
+## Stage 2
+
+### Stability in every configuration
+The ota2 bench loaded stage 2 in one configuration with a stand-in comparator load and read only its first crossing. It now builds every configuration stage 2 sees, each with its own bias and references and the real loads: s2_caps, both comparator selects with their 216 fF holds, and OUT2's 30 fF of wiring, with OUT1 as a 0.55 V source behind 1 kOhm and stage 1's 50 fF. The configurations are sampling from OUT1, amplification at 0.30, 0.55 and 0.80 V with the selects open, and feedback at the same levels with the selects tracking OUT2. Each loop has a Tian probe at the output and one at the vbcn pin, and addicyc.loop reads every crossing from 1 kHz up. The locked pm_deg is the amplification loop at mid-scale (`--locked amp_mid`). In the controller's logic the selects are open during amplification, so that loop sees them open, and the heavier feedback loop holds them. The project rows ota2_margin_every_phase, ota2_gain_margin, ota2_one_crossing and ota2_cascode_line hold ota2 as ota1's rows hold ota1, and ota2_gain with its two rail rows holds 42 dB: stage 2 works on residues amplified 16 times, so 42 dB costs about what 66 dB costs in stage 1.
+
+The new bench found the mode that ota1 had. ncas1, 4 um / 4 um, sat on the source node inside the mirror's local loop, and the sampling loop's phase reached -180 degrees at 53 MHz at tt and 60 MHz at ff_cold, with a notch at 84 and 94 MHz. gm_min_db was 6.06 dB at ff_cold and 7.71 dB at tt against 10. ncas1 is now 2 um / 2 um at ncas2's W/L, and 150 fF on the output lowers the sampling loop's crossover from 22 to 16 MHz at ff_cold. On the schematic (`signoff sim signoff/addicyc.toml ota2`, private copies for the variants):
+
+| ota2 change | gm_min ff_cold | gm_min tt | pm_min ff_cold | pm_min tt | gain at 0.55 V, tt and ff_cold |
+|---|---|---|---|---|---|
+| none | 6.06 dB | 7.71 dB | 64.74 deg | 69.11 deg | 65.13, 68.63 dB |
+| ncas1 2 um / 2 um | 17.18 | 19.12 | 59.73 | 63.66 | 65.19, 68.67 |
+| ncas1 1 um / 1 um | 28.79 | 29.41 | 56.90 | 60.37 | 65.39, 68.83 |
+| ncas1 2 um / 2 um, 100 fF on the output | 16.90 | 17.34 | 63.63 | 65.90 | 65.19, 68.67 |
+| ncas1 2 um / 2 um, 150 fF on the output | 17.17 | 17.47 | 65.35 | 67.13 | 65.19, 68.67 |
+| ncas1 1 um / 1 um, 150 fF on the output | 19.29 | 18.48 | 62.81 | 64.32 | 65.39, 68.83 |
+
+We took 2 um / 2 um with 150 fF, which stays further from short-channel effects than 1 um. The final ota2 gives pm_deg 74.8 to 80.2 deg, pm_min_deg 61.7 to 67.1 deg (sampling), gm_min_db 16.6 to 17.5 dB, one crossing in every loop, a vbcn loop at most -73.8 dB, and gains of 49.2, 61.4 and 44.7 dB at 0.30, 0.55 and 0.80 V at ss_hot.
+
+The bench's first form took about 1.5 min a corner, since each AC run repeated an operating point of the whole deck found by dynamic gmin stepping (20.7 s and 1865 iterations at ff_cold, against 5.1 s for its parts solved one by one). It now simulates one configuration at a time (`.param part` with `.if`), runs its four probe drives by `alter` of the sources' AC magnitudes, and gathers every loop into one loops.dat, in about 30 s a corner. Every printed figure is identical to the first form's at tt and ff_cold.
+
+## Start-up and planted faults
+
+### Rows that a stuck start-up aid fails
+The review of the corners work showed that a start-up aid stuck on passes both start-up rows: it drives about 30 uA into vbn, ties vbcn to vbn, and the bias settles fast at several times its current. The startup bench now prints, at the end of both runs, aid_na, the largest current of the aid's kick devices (xkickn, xkickp) and its four precharge devices, and ota1_ua and ota2_ua, each OTA's supply current from its sense source. The bias stays a schematic, so these are device probes inside it, and nothing inside ota1 is probed. The rows are startup_aid_off (at most 1 nA), ota1_supply_current (26 to 130 uA) and ota2_supply_current (3 to 15 uA). The OTAs draw 64.6 and 7.6 uA at the 3.8 uA core current of 27 C (2 x 17 and 2 x 2 folding fingers of 1.9 uA), the core moves from 0.63 to 1.37 times that over the locked and crossed corners, and the ranges are 0.4 to 2 times the design current. The cascode lines of Stage 1, The slow tail of the residue, draw from the supply beside the OTAs and do not change these figures. On the schematic (`signoff sim signoff/addicyc.toml startup`, with the half-current cascode lines):
+
+| corner | aid_na | ota1_ua | ota2_ua | settle_us, ramp_settle_us |
+|---|---|---|---|---|
+| tt | 0.088 | 64.20 | 7.51 | 0.250, 0.312 |
+| ss_hot | 0.193 | 66.87 | 7.82 | 0.332, 0.325 |
+| ss_cold | 7.0e-5 | 40.90 | 4.78 | 0.309, 0.345 |
+| ff_cold | 0.014 | 58.24 | 6.82 | 0.278, 0.304 |
+
+The largest aid current is xkickp's leakage at ss_hot. With the final lines the same bench gives settle_us of 0.189 to 0.321 us and ramp_settle_us of 0.311 to 0.346 us at the four corners (private configuration, schematic).
+
+### The planted faults
+tests/faults/stuck_startup_aid.patch gives the vbn detector's load a size of 2 um / 0.13 um, so the detector never trips. Its [[fault]] fails startup_aid_off. In a patched copy the aid drove 20533 nA at tt and 14198 nA at ss_cold, ota1 drew 372.6 and 111.4 uA, and bias_ramp_startup missed as well (0.558 and 0.513 us), while the unpatched copy passed every row. At ss_cold only the aid row catches it, since 111.4 uA is inside ota1's range.
+
+tests/faults/c2_unit_on_c1a.patch points the Metal4 lead of C2b at the bot1a track of layout/s1_caps.py, with `build = "make layout"`. LVS catches it (four cap_cmim in the layout against three in the schematic, bot1a and bot1b unmatched) and the clean layout still passes.
+
 ## Corners
 
 ### Crossed corners
-The locked corners pair slow transistors with low supply, fast transistors with high supply and cold, and passives that follow the transistors. The specification's ranges also allow the crossings below, and we ran the shortest bench of each block once at each of them. signoff/crossed.toml includes the project's configuration and adds these four corners:
+The locked corners pair slow transistors with low supply, fast transistors with high supply and cold, and passives that follow the transistors. The specification's ranges also allow the crossings below, and we ran the shortest bench of each block once at each of them. The sweep's configuration, which includes the project's and adds these four corners, is now sweeps/crossed.toml, outside signoff/, and `make crossed-sweep` runs it. The rows that missed there are judged in CI by signoff/crossed.toml, a configuration of its own with ota1 and its bias, benches/ota1_gain.sp and the two corners ff_hot_low and ss_hot_bcs, where ota1_gain (66 dB) and the two rail gains (60 dB) are held. The first sweep, before the changes of Stage 1 above, is recorded here, and the sweep with the final circuits follows it.
 
 | corner | transistors | VDD | temperature | passives (res, cap, hbt) |
 |---|---|---|---|---|
@@ -324,7 +451,7 @@ The locked corners pair slow transistors with low supply, fast transistors with 
 | ff_cold_wcs | ff | 1.32 V | -40 C | wcs |
 | ss_hot_bcs | ss | 1.08 V | 85 C | bcs |
 
-Each run was `signoff sim signoff/crossed.toml BENCH --corner NAME -j 1 --out build/crossed/BENCH_NAME`, one ngspice thread each. The comparator ran with `--samples 0`, so its figures are one nominal sample and the row comparator_offset, which takes 3 sigma of 30 samples, was not judged by signoff. We compare its nominal offset_mv with the row's limits by hand. The ota1 and powerdown benches hold s1_caps and simulated its extraction with every other block as schematic. The startup, ota2, comparator and decode benches hold no s1_caps and are all schematic. These are single runs at crossed corners, not a sign-off. The rows, each from the run build/crossed/BENCH_CORNER of its bench:
+Each run was `signoff sim signoff/crossed.toml BENCH --corner NAME -j 1 --out build/crossed/BENCH_NAME` with the sweep configuration, then at that path, one ngspice thread each. The comparator ran with `--samples 0`, so its figures are one nominal sample and the row comparator_offset, which takes 3 sigma of 30 samples, was not judged by signoff. We compare its nominal offset_mv with the row's limits by hand. The ota1 and powerdown benches hold s1_caps and simulated its extraction with every other block as schematic. The startup, ota2, comparator and decode benches hold no s1_caps and are all schematic. These are single runs at crossed corners, not a sign-off. The rows, each from the run build/crossed/BENCH_CORNER of its bench:
 
 | row | limit | ff_hot_low | ss_cold_high | ff_cold_wcs | ss_hot_bcs |
 |---|---|---|---|---|---|
