@@ -1,7 +1,3 @@
-"""Merges the parallel fingers of an extracted netlist into one device each.
-
-Usage: python3 layout/merge_fingers.py EXTRACTED MERGED
-"""
 import sys
 
 AREAS = ("as", "ad", "ps", "pd")
