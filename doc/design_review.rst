@@ -110,7 +110,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 20
      - The whole converter costs 40 minutes a corner on one thread, and a second whole-converter bench would double it.
      - high
-     - Partly fixed. The phase driver, the switch drivers and the decode are compact static CMOS gates (808 to 638 transistors), and convert runs trap with KLU, each lever checked against a tight reference run of an excerpt (design notes, "Compact phase driver and decode"). A convert corner takes about 35 min against 66, still three times the 12 min of the plan.
+     - Partly fixed. The phase driver, the switch drivers and the decode are compact static CMOS gates (808 to 638 transistors), and convert runs trap with KLU, each lever checked against a tight reference run of an excerpt (design notes, "Compact phase driver and decode"). The CI of 2507fc8, with ota1 and s1_caps extracted, took 26.4 to 30.3 min a convert corner against 12 in the plan.
      - The CPU time of each bench in the signoff logs of every CI run, and the run-time table of the design notes. The miss is listed as ci_budget in signoff/pending.
    * - 21
      - CI counts more whole-converter runs than planned, and the drawn core makes each dearer.
@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - CI cannot finish in 120 minutes on a machine with 2 cores (232 CPU minutes, with more to come).
      - high
      - Partly fixed. The comparator search starts each halving at the operating point (about 15 s a sample against 33), the convert deck converts eight inputs with the wake-up sample as the first, the ota1 bench moves its probe drives with ``alter``, and ota1's extraction is simulated with its fingers merged (design notes, "Run time").
-     - ``.ci/run`` prints its CPU time. The figures of the final CI run are in the design notes.
+     - ``.ci/run`` prints its CPU time. The CI of 2507fc8 took 209.2 CPU minutes and 32.6 min of wall time, listed as ci_budget in signoff/pending, with each bench's minutes in the design notes, "Run time".
    * - 33
      - A command bench loses what signoff does for a deck ($ROOT and the controller's .vvp), and a failed characterisation voids every figure of convert.
      - medium

@@ -4,21 +4,24 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 ## Run time
 
-The convert deck runs 21 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and has 638 now. At tt it took 39.5 min on one thread while eight other ngspice runs shared the 8 cores. The plan allows 12 min a corner.
+The convert deck runs 19 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and 638 after them, on the schematic. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit e82f65e, `.ci/run` with an empty HOME, nothing else running) took 31.8 min of wall time and 235 CPU minutes of user time, as `.ci/run` prints at its end, with the same figures as the run of 930b915 (31.4 min, 232 CPU minutes). The run before those, of commit 86bb434 with the kit-cell logic, had taken 65.4 min and 362 CPU minutes, and the runs of 9195229 and 9cb060f 305 and 304 CPU minutes. CI is still over its budget of 200 CPU minutes and 30 minutes of wall time, and the convert deck is still the cause, at about 29 min a corner against the plan's 12. The ota1 bench now builds ten loops with the extracted s1_caps and costs about 6 min a corner, most of it in the operating points of thirteen bias instances, which need gmin stepping. The times below are wall times of each run in the CI of e82f65e, from the start of its deck to its last file, with the times of the CI of 86bb434 beside them:
+The last CI run (fresh clone of commit 2507fc8, `.ci/run` with an empty HOME and CI=true, nothing else running on the 8 cores) took 32.6 min of wall time and 209.2 CPU minutes of user time (1.1 of system time), as `.ci/run` prints at its end. The CI of e82f65e had taken 31.8 min and 235 CPU minutes with ota1 on its schematic. The budget is 200 CPU minutes, and the miss is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run in the CI of 2507fc8, from the start of its deck to its last file, with one ngspice thread each, beside those of the CI of e82f65e:
 
-| bench | runs | minutes a run, e82f65e | minutes a run, 86bb434 |
-|---|---|---|---|
-| convert | 4 | tt 28.9, ss_hot 27.7, ss_cold 28.5, ff_cold 30.9 | tt 60.6, ss_hot 56.1, ss_cold 60.3, ff_cold 64.9 |
-| settle | 4 | 6.8 to 8.5 | 12.1 to 14.1 |
-| ota1 | 4 | 5.3 to 7.8 | at most 0.4 |
-| comparator | 120 | 0.3 to 0.6, mean 0.47 | 0.4 to 0.6, mean 0.5 |
-| powerdown | 1 | 1.2 | 2.5 |
-| decode | 4 | 0.5 | 0.9 to 1.1 |
-| startup, ota2 | 8 | at most 0.4 | at most 0.4 |
+| bench | runs | minutes a run, 2507fc8 | total | minutes a run, e82f65e |
+|---|---|---|---|---|
+| convert | 4 | tt 28.5, ss_hot 26.4, ss_cold 27.4, ff_cold 30.3 | 112.6 | 27.7 to 30.9 |
+| settle | 4 | tt 8.4, ss_hot 8.1, ss_cold 8.3, ff_cold 9.5 | 34.2 | 6.8 to 8.5 |
+| comparator | 120 | 0.20 to 0.34, mean 0.26 | 31.4 | 0.3 to 0.6, mean 0.47 |
+| ota1 | 4 | tt 4.1, ss_hot 4.8, ss_cold 6.7, ff_cold 5.6 | 21.1 | 5.3 to 7.8 |
+| decode | 4 | 0.4 to 0.5 | 2.0 | 0.5 |
+| ota2 | 4 | 0.35 to 0.53 | 1.7 | at most 0.4, one configuration |
+| startup | 8 | 0.35 to 0.38 with its fault rerun | 3.0 | at most 0.4 |
+| powerdown | 1 | 1.5 | 1.5 | 1.2 |
 
-The same CI ran `signoff run signoff/s1_caps.toml` in under a minute before these.
+signoff/crossed.toml, signoff/ota1.toml and signoff/s1_caps.toml ran before these in under 3 min together, with the layout fault of s1_caps. The settle runs are longer than before because their stretched phases last 2 us (Stage 1, The settling reading and slow tails). The convert deck converts one input fewer, but its ota1 is now the extraction and the cascode lines of the bias draw more current.
+
+
 
 Most of the convert deck's time went into the kit's digital cells (596 of the 808 devices) and into the truncation tolerance of 1 that the event devices force. The section "Compact phase driver and decode" records what the rewritten logic and trapezoidal integration gained.
 
@@ -515,6 +518,34 @@ From the runs of the other benches (build/crossed/BENCH_CORNER, schematic, power
 | startup | bias core branch after release | 5.22 uA | 2.58 uA | 2.65 uA | 5.08 uA |
 
 The decode timeout of 7.21 ns at ff_hot_low is the shortest we have seen, under the 7.3 ns at ff_cold, and still 4.6 ns longer than the slowest decision at these corners (2.57 ns, 1 mV beyond the trip point). The bias core current and ota1's supply current at the hot crossings with bcs passives are about twice those at the cold crossings with wcs passives.
+
+The sweep with the final circuits (`make crossed-sweep`, one nominal run of each bench at each crossing, five at once on one thread each) held ota1's extraction, the extracted s1_caps in the benches that hold it, and every other block on its schematic:
+
+| row | limit | ff_hot_low | ss_cold_high | ff_cold_wcs | ss_hot_bcs |
+|---|---|---|---|---|---|
+| ota1_gain | at least 66 dB | 68.57 | 72.57 | 76.00 | 66.94 |
+| ota1_phase_margin | at least 55 deg | 65.02 | 74.53 | 71.30 | 72.51 |
+| ota1_margin_every_phase | at least 55 deg | 59.60 | 66.99 | 64.01 | 61.34 |
+| ota1_gain_margin | at least 10 dB | 24.81 | 29.75 | 28.95 | 15.83 |
+| ota1_one_crossing | at most 1 | 1 | 1 | 1 | 1 |
+| ota1_cascode_line | at most -10 dB | -45.01 | -60.71 | -61.83 | -42.61 |
+| ota1_gain_low_rail | at least 60 dB | 53.14, missed | 71.00 | 74.91 | 52.49, missed |
+| ota1_gain_high_rail | at least 60 dB | 36.22, missed | 72.59 | 75.60 | 40.78, missed |
+| ota1 static error at 0.30 and 0.80 V | none | 156.0, 621.2 uV | 64.2, 57.5 uV | 42.2, 39.6 uV | 172.4, 389.0 uV |
+| ota2_phase_margin | at least 55 deg | 73.97 | 78.19 | 77.14 | 77.49 |
+| ota2_margin_every_phase | at least 55 deg | 61.14 | 70.16 | 69.73 | 60.89 |
+| ota2_gain_margin | at least 10 dB | 19.16 | 19.01 | 19.23 | 15.30 |
+| ota2_gain, low and high rail | at least 42 dB | 63.17, 47.25, 38.58 missed | 65.91, 63.79, 66.10 | 69.89, 68.58, 69.53 | 59.89, 44.69, 40.95 missed |
+| bias_startup | at most 0.5 us | 0.265 | 0.239 | 0.269 | 0.301 |
+| bias_ramp_startup | at most 0.5 us | 0.292 | 0.327 | 0.298 | 0.329 |
+| startup_aid_off | at most 1 nA | 5.44, missed | 8.3e-5 | 0.014 | 0.190 |
+| ota1_supply_current | 26 to 130 uA | 89.5 | 44.1 | 45.5 | 87.2 |
+| ota2_supply_current | 3 to 15 uA | 10.4 | 5.1 | 5.3 | 10.1 |
+| comparator_offset, nominal offset_mv | -50 to 50 mV | -0.16 | -0.22 | 0.22 | -0.28 |
+| late_decision, early_decision | 0, 1 | 0, 1 | 0, 1 | 0, 1 | 0, 1 |
+| power_down_current | at most 1 uA | 0.780 | 0.044 | 0.117 | 0.093 |
+
+No block stopped working and every run completed. ota1_gain now holds 66 dB at every crossing, and signoff/crossed.toml holds it in CI at ff_hot_low and ss_hot_bcs with both rail gains, which stay open with the locked corners' rail rows. ota2's high rail misses its 42 dB at the two hot crossings with 1.08 V, for the same lack of headroom as ota1's. startup_aid_off misses at ff_hot_low: xkickp, the 0.5 um / 0.5 um device that pulls vbp at start-up, leaks 5.44 nA out of vbp with its gate at 0 V at 85 C in the fast corner, 0.1 % of the core current. A stuck aid drives 14 to 20 uA, so the row still separates the two by three orders, but its 1 nA does not hold at this crossing. A longer kick device would cut the leakage and weaken the kick, and we list the miss in signoff/pending (crossed_sweep) without a change. power_down_current at ff_hot_low is 0.78 uA, under 1 uA where the first sweep gave 1.126 uA.
 
 ### Mismatch of the whole converter
 `make mismatch` runs the convert deck at tt for five fixed mismatch seeds (`signoff sim signoff/addicyc.toml convert --corner tt --samples 5 -j 6`), with the kit's mismatch models and seeds 1 to 5, beside the nominal run, six runs at once on one thread each. It is not part of CI. The run on the tree of commit 89cee7b, whose circuits are those of 930b915 (schematic with the extracted s1_caps, compact logic), took 31.8 min of wall time and gave:
