@@ -21,7 +21,7 @@ LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 layout: build/layout/s1_caps.gds build/layout/ota1.gds build/extracted/ota1_merged.spice
 
-build/layout/%.gds: layout/%.py ip/%.spice
+build/layout/%.gds: layout/%.py layout/drawing.py ip/%.spice
 	mkdir -p $(dir $@)
 	$(KLAYOUT) -r $< -rd out=$@
 

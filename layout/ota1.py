@@ -2,20 +2,16 @@
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ota1.py -rd out=PATH
 import re
 import statistics
+import sys
 
 import pya
 
+# The shared drawing module sits beside this script, and scripts run from the project's root.
+sys.path.insert(0, "layout")
+from drawing import Canvas  # noqa: E402
+
 SCHEMATIC = "ip/ota1.spice"
 SUBCIRCUIT = "ota1"
-
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal1.label": (8, 25), "Metal2.label": (10, 25), "Metal3.label": (30, 25),
-}
 
 # FLOORPLAN
 # Rows from the bottom. Matched pairs stand side by side in one orientation, the pair
@@ -120,54 +116,17 @@ GROUND = bodies["nmos"].pop()
 SUPPLY = bodies["pmos"].pop() if bodies["pmos"] else None
 
 # LAYOUT
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell(SUBCIRCUIT)
-layer_index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = (snap(value) for value in (x1, y1, x2, y2))
-    top.shapes(layer_index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(layer_index[layer + ".label"]).insert(pya.DText(text, x, y))
-
-
-def pcell(name, parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None or cell.bbox().empty():
-        raise RuntimeError(f"PCell {name} {parameters} drew nothing")
-    return cell
-
-
-def place(cell, x, y):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(0, False, x, y)))
+# Every rectangle snaps to the 5 nm grid, since leads placed at fractions of a plate fell off it.
+canvas = Canvas(SUBCIRCUIT, grid=0.005)
+layout, top, layer_index = canvas.layout, canvas.top, canvas.layer_index
+rect, label, pcell, place, via_array = canvas.rect, canvas.label, canvas.pcell, canvas.place, canvas.via_array
 
 
 def boxes(cell, layer):
     found = {(round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3))
-             for box in (shape.dbbox() for shape in cell.shapes(layout.layer(*LAYERS[layer])).each()
+             for box in (shape.dbbox() for shape in cell.shapes(layer_index[layer]).each()
                          if shape.is_box())}
     return sorted(found)
-
-
-def via_array(layer, x1, y1, x2, y2, size, space, margin):
-    columns = max(1, int((x2 - x1 - 2 * margin + space) // (size + space)))
-    rows = max(1, int((y2 - y1 - 2 * margin + space) // (size + space)))
-    start_x = (x1 + x2 - columns * size - (columns - 1) * space) / 2
-    start_y = (y1 + y2 - rows * size - (rows - 1) * space) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x = start_x + column * (size + space)
-            y = start_y + row * (size + space)
-            rect(layer, x, y, x + size, y + size)
 
 
 def via(layer, x, y, size=0.19):

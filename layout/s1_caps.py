@@ -1,17 +1,13 @@
 # Draws s1_caps (ip/s1_caps.spice) from the kit's PCells and writes the GDS named by -rd out=PATH.
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/s1_caps.py -rd out=PATH
 import math
+import sys
 
 import pya
 
-# LAYERS
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
-    "Metal1.label": (8, 25), "Metal3.label": (30, 25),
-}
+# The shared drawing module sits beside this script, and scripts run from the project's root.
+sys.path.insert(0, "layout")
+from drawing import Canvas  # noqa: E402
 
 # CAPACITOR ARRAY
 # 1 pF units as in the schematic, on a 32 um pitch: the 6.8 um gap between top plates
@@ -66,43 +62,9 @@ def finger_count(width):
 
 
 SWITCHES = read_switches()
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("s1_caps")
-layer_index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(layer_index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(layer, text, x, y):
-    top.shapes(layer_index[layer + ".label"]).insert(pya.DText(text, x, y))
-
-
-def pcell(name, parameters):
-    cell = layout.create_cell(name, "SG13_dev", parameters)
-    if cell is None or cell.bbox().empty():
-        raise RuntimeError(f"PCell {name} {parameters} drew nothing")
-    return cell
-
-
-def place(cell, x, y, quarter_turns=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(quarter_turns, False, x, y)))
-
-
-def via_array(layer, x1, y1, x2, y2, size, space, margin):
-    """As many vias as fit in the box, each margin inside it."""
-    columns = max(1, int((x2 - x1 - 2 * margin + space) // (size + space)))
-    rows = max(1, int((y2 - y1 - 2 * margin + space) // (size + space)))
-    start_x = (x1 + x2 - columns * size - (columns - 1) * space) / 2
-    start_y = (y1 + y2 - rows * size - (rows - 1) * space) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x = start_x + column * (size + space)
-            y = start_y + row * (size + space)
-            rect(layer, x, y, x + size, y + size)
+canvas = Canvas("s1_caps")
+layout = canvas.layout
+rect, label, pcell, place, via_array = canvas.rect, canvas.label, canvas.pcell, canvas.place, canvas.via_array
 
 
 def stack(bottom, top_layer, x1, y1, x2, y2):

@@ -105,7 +105,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 |---|---|
 | ip/ | one SPICE subcircuit a block: leaf blocks listed in signoff/addicyc.toml, and the levels phases, stage1, stage2 and addicyc |
 | rtl/adc_ctrl.sv | the controller: phase sequence, decision capture and correction |
-| layout/ | KLayout scripts that draw s1_caps and ota1 from the kit's PCells (`make layout`), the merge of ota1's extracted fingers, and the pictures (`make layout-picture`) |
+| layout/ | KLayout scripts that draw s1_caps and ota1 from the kit's PCells with shared drawing helpers (`make layout`), the merge of ota1's extracted fingers, and the pictures (`make layout-picture`) |
 | benches/ | ngspice decks, one a bench |
 | addicyc/ | the error budget (`python3 -m addicyc.budget`), and the readings of the convert, settle and ota1 benches (`addicyc.convert`, `addicyc.settle`, `addicyc.loop`) |
 | tests/ | pytest tests of the Python code and of the make targets, the second set of convert inputs in tests/cases/, and the planted faults in tests/faults/ |

@@ -569,5 +569,3 @@ In a fresh clone run with only the system's PATH, `.ci/run` stopped at `pip inst
 ## Open clean-up
 
 The convert, settle and powerdown decks each carry the same co-simulation block for adc_ctrl (bridges, d_cosim instance and models). It should move into one included file once it is known that signoff substitutes `$ROOT` inside included files as it does in a deck. That change was not made here because it could not be rerun through every corner in this work.
-
-The drawing helpers of layout/s1_caps.py and layout/ota1.py (a rectangle, a label, a checked PCell and its placement) are written twice. They should move into one module that both scripts import, once both layouts can be checked again after the move.
