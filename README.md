@@ -84,7 +84,7 @@ The convert deck gave these figures at each corner in the same run, and the sett
 | ss_cold | 1.00 | 1.00 | 4.0070 | 76.0 | -0.45 |
 | ff_cold | 0.86 | 0.71 | 4.0068 | 133.8 | -0.19 |
 
-Power is a limit at tt only. The same CI run gave SIGNOFF PASS for signoff/s1_caps.toml (DRC, LVS, its capacitor ratio on the extraction, and its planted layout fault caught by LVS) and for signoff/ota1.toml (DRC, LVS, and ota1_gain of 67.93 to 75.16 dB on the extraction). signoff/crossed.toml ended SIGNOFF OPEN: ota1_gain is 66.95 dB at ss_hot_bcs and 68.57 dB at ff_hot_low, and the two rail gains miss there as at ss_hot (extracted ota1, schematic bias). `.ci/run` took 32.6 min of wall time and 209 CPU minutes on 8 cores, and a second run at commit 5075486, with the same circuits and the same table, took 33.7 min and 219 CPU minutes. The design notes give the runs at the crossed corners and on a second set of DC inputs. The other open items are listed in signoff/pending and in the design notes.
+Power is a limit at tt only. The same CI run gave SIGNOFF PASS for signoff/s1_caps.toml (DRC, LVS, its capacitor ratio on the extraction, and its planted layout fault caught by LVS) and for signoff/ota1.toml (DRC, LVS, and ota1_gain of 67.93 to 75.16 dB on the extraction). signoff/crossed.toml ended SIGNOFF OPEN: ota1_gain is 66.95 dB at ss_hot_bcs and 68.57 dB at ff_hot_low, and the two rail gains miss there as at ss_hot (extracted ota1, schematic bias). `.ci/run` took 32.6 min of wall time and 209 CPU minutes on 8 cores, and runs at commits 5075486 and 53d05d6, with the same circuits and the same table, took 33.7 and 33.4 min and 219 CPU minutes each. The design notes give the runs at the crossed corners and on a second set of DC inputs. The other open items are listed in signoff/pending and in the design notes.
 
 ## Use
 

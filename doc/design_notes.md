@@ -6,7 +6,7 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 The convert deck runs 19 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and 638 after them, on the schematic. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit 2507fc8, `.ci/run` with an empty HOME and CI=true, nothing else running on the 8 cores) took 32.6 min of wall time and 209.2 CPU minutes of user time (1.1 of system time), as `.ci/run` prints at its end. A second run at commit 5075486, whose circuits, benches and configurations are those of 2507fc8, gave the same results table in 33.7 min and 219.1 CPU minutes, so the CPU time of one run moves by about 5 %. The CI of e82f65e had taken 31.8 min and 235 CPU minutes with ota1 on its schematic. The budget is 200 CPU minutes, and the miss is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run in the CI of 2507fc8, from the start of its deck to its last file, with one ngspice thread each, beside those of the CI of e82f65e:
+The last CI run (fresh clone of commit 2507fc8, `.ci/run` with an empty HOME and CI=true, nothing else running on the 8 cores) took 32.6 min of wall time and 209.2 CPU minutes of user time (1.1 of system time), as `.ci/run` prints at its end. A second run at commit 5075486, whose circuits, benches and configurations are those of 2507fc8, gave the same results table in 33.7 min and 219.1 CPU minutes, and a third at commit 53d05d6, after both layout scripts moved their drawing helpers into layout/drawing.py with identical GDS geometry (strmcmp), gave it in 33.4 min and 218.9 CPU minutes. The CPU time of one run moves by about 5 %. The CI of e82f65e had taken 31.8 min and 235 CPU minutes with ota1 on its schematic. The budget is 200 CPU minutes, and the miss is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run in the CI of 2507fc8, from the start of its deck to its last file, with one ngspice thread each, beside those of the CI of e82f65e:
 
 | bench | runs | minutes a run, 2507fc8 | total | minutes a run, e82f65e |
 |---|---|---|---|---|
