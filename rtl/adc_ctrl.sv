@@ -25,17 +25,22 @@ module adc_ctrl (
 );
 
   localparam logic [3:0] LAST_PHASE = 4'd11;
+  localparam logic [3:0] IDLE = 4'd12;  // every switch open, as in reset
 
   logic [3:0] phase;
   logic [3:0] next_phase;
-  logic [3:0] hi_first, lo_first;   // d1..d4 of the sample in stage 1
-  logic       sample_first;         // stage 1 holds a real sample
-  logic [9:0] hi_code, lo_code;     // d1..d10 of the sample in stage 2
-  logic       sample_second;
+  logic       enabled;                // en at the last edge
+  logic [3:0] hi_first, lo_first;     // d1..d4 of the sample in stage 1
+  logic       sample_first;           // stage 1 holds a real sample
+  logic [9:0] hi_code, lo_code;       // d1..d10 of the sample in stage 2
+  logic       sample_second;          // stage 2 holds a real sample, code not out yet
+  logic       next_sample_first;
+  logic       next_sample_second;
 
   // PHASE DECODE
-  // The sampling edge is the 2-to-3 edge. After reset the phase is 11, so the
-  // first sample is taken at the fourth clock edge after rst_n rises.
+  // The sampling edge is the 2-to-3 edge. Reset leaves the sequence in IDLE
+  // and the first edge after it starts phase 0, so the first sample is taken
+  // at the fourth clock edge after rst_n rises.
   function automatic logic [11:0] decode(input logic [3:0] p);
     logic [11:0] s;
     s = '0;
@@ -54,22 +59,51 @@ module adc_ctrl (
     return s;
   endfunction
 
-  assign next_phase = (phase == LAST_PHASE) ? 4'd0 : phase + 4'd1;
+  // SEQUENCE CONTROL
+  // Only the registered copy of en steers the sequence, so an en edge near
+  // the clock cannot split one decision between flip-flops. It resets to 1,
+  // so the sequence starts at the first edge after reset whatever en is. A
+  // sampling edge takes a real sample only while enabled. Otherwise the
+  // sequence runs on until the code of every real sample is out, then idles.
+  always_comb begin
+    next_sample_first  = sample_first;
+    next_sample_second = sample_second;
+    case (phase)
+      4'd2:       next_sample_first = enabled;
+      4'd9:       next_sample_second = 1'b0;
+      LAST_PHASE: begin
+        next_sample_first  = 1'b0;
+        next_sample_second = sample_first;
+      end
+      default: ;
+    endcase
+  end
+
+  always_comb begin
+    if (phase == IDLE)
+      next_phase = enabled ? 4'd0 : IDLE;
+    else if (!enabled && !next_sample_first && !next_sample_second)
+      next_phase = IDLE;
+    else
+      next_phase = (phase == LAST_PHASE) ? 4'd0 : phase + 4'd1;
+  end
 
   // SEQUENCE
   // Switch states are registered, so every phase-driver input changes once,
   // just after the clock edge, while the driver's blanking window is open.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase <= LAST_PHASE;
-      {s2_cmp, s2_bot, s2_top, s2_fb, s2_amp, s2_samp,
-       s1_cmp, s1_bot, s1_top, s1_fb, s1_amp, s1_samp} <= '0;
-    end else if (!en) begin
-      phase <= LAST_PHASE;
+      phase         <= IDLE;
+      enabled       <= 1'b1;
+      sample_first  <= 1'b0;
+      sample_second <= 1'b0;
       {s2_cmp, s2_bot, s2_top, s2_fb, s2_amp, s2_samp,
        s1_cmp, s1_bot, s1_top, s1_fb, s1_amp, s1_samp} <= '0;
     end else begin
-      phase <= next_phase;
+      phase         <= next_phase;
+      enabled       <= en;
+      sample_first  <= next_sample_first;
+      sample_second <= next_sample_second;
       {s2_cmp, s2_bot, s2_top, s2_fb, s2_amp, s2_samp,
        s1_cmp, s1_bot, s1_top, s1_fb, s1_amp, s1_samp} <= decode(next_phase);
     end
@@ -78,34 +112,20 @@ module adc_ctrl (
   // DECISION CAPTURE
   // A decision is registered at the edge that ends the phase in which its
   // pair strobed. Stage 1 gives d1..d4 in phases 3, 5, 7 and 9, stage 2 gives
-  // d5 in phase 11 and d6..d10 in phases 1, 3, 5, 7 and 9.
+  // d5 in phase 11 and d6..d10 in phases 1, 3, 5, 7 and 9. Stage 2 takes over
+  // the sample's d1..d5 as phase 0 begins.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      hi_first      <= '0;
-      lo_first      <= '0;
-      sample_first  <= 1'b0;
-      hi_code       <= '0;
-      lo_code       <= '0;
-      sample_second <= 1'b0;
-    end else if (!en) begin
-      sample_first  <= 1'b0;
-      sample_second <= 1'b0;
+      hi_first <= '0;
+      lo_first <= '0;
+      hi_code  <= '0;
+      lo_code  <= '0;
     end else begin
       case (phase)
-        4'd3: begin
-          hi_first[3]  <= hi1;
-          lo_first[3]  <= lo1;
-          sample_first <= 1'b1;
-        end
+        4'd3: begin hi_first[3] <= hi1; lo_first[3] <= lo1; end
         4'd5: begin hi_first[2] <= hi1; lo_first[2] <= lo1; end
         4'd7: begin hi_first[1] <= hi1; lo_first[1] <= lo1; end
         4'd9: begin hi_first[0] <= hi1; lo_first[0] <= lo1; end
-        4'd11: begin
-          hi_code       <= {hi_first, hi2, 5'd0};
-          lo_code       <= {lo_first, lo2, 5'd0};
-          sample_second <= sample_first;
-          sample_first  <= 1'b0;
-        end
         default: ;
       endcase
       case (phase)
@@ -115,19 +135,25 @@ module adc_ctrl (
         4'd7: begin hi_code[1] <= hi2; lo_code[1] <= lo2; end
         default: ;
       endcase
+      if (next_phase == 4'd0) begin
+        hi_code <= {hi_first, hi2, 5'd0};
+        lo_code <= {lo_first, lo2, 5'd0};
+      end
     end
   end
 
   // CORRECTION
   // D = sum of (hi - lo) * 2^(10 - i) = hi_code - lo_code, and DOUT = (D + 1024) / 2.
+  // d10 is taken straight from the pair as phase 9 ends.
   logic [10:0] corrected;
   assign corrected = {1'b0, hi_code[9:1], hi2} - {1'b0, lo_code[9:1], lo2} + 11'd1024;
 
+  // DVALID is high for the one clock after a real sample's code is loaded.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       dout   <= '0;
       dvalid <= 1'b0;
-    end else if (phase == 4'd9 && en) begin
+    end else if (phase == 4'd9) begin
       dout   <= corrected[10:1];
       dvalid <= sample_second;
     end else begin
