@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/addicyc.toml
 
-.PHONY: all rtl test convert convert-edges mismatch crossed-sweep results layout layout-picture clean
+.PHONY: all rtl test convert convert-edges mismatch crossed-sweep results layout layout-picture logic flow model-ramp plots clean
 
 all: rtl
 
@@ -12,6 +12,14 @@ rtl: build/rtl/adc_ctrl.vvp
 build/rtl/adc_ctrl.vvp: rtl/adc_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# LOGIC AND FLOW
+# The logic bench and the stock OpenROAD flow of adc_ctrl, as CI runs them.
+logic:
+	$(PYTHON) -m addicyc.logic
+
+flow:
+	bash flow/run.sh
 
 # LAYOUT
 # The kit's PCells need its KLayout path. doc/s1_caps_layout.png and doc/ota1_layout.png
@@ -80,6 +88,25 @@ crossed-sweep: rtl layout
 	status=0; for corner in $(CROSSED_CORNERS); do for bench in $(CROSSED_BENCHES); do \
 	  signoff sim sweeps/crossed.toml $$bench --corner $$corner --samples 0 -j 1 \
 	    --out build/crossed/$${bench}_$$corner || status=1; done; done; exit $$status
+
+# MODEL LINEARITY
+# The model at tt on a slow ramp, 8 inputs a code, for DNL and INL from the code
+# histogram. The ramp's model binary is removed first, since a stale one would
+# keep an older controller. The design notes record the result.
+model-ramp: rtl layout
+	rm -f build/model_ramp/model.vvp
+	signoff sim $(CONFIG) model --corner tt --out build/model_ramp
+	$(PYTHON) -m addicyc.linearity build/model_ramp/spec/model/tt/sine.params build/model_ramp
+
+# DATASHEET PLOTS
+# doc/plots.py remakes the committed PNGs from a sign-off run and the model ramp.
+# PLOT_PYTHON must have matplotlib.
+PLOT_PYTHON ?= $(PYTHON)
+PLOT_RUN ?= build/signoff/addicyc/spec
+
+plots:
+	$(PLOT_PYTHON) doc/plots.py --model build/model_ramp/spec/model/tt --linearity build/model_ramp \
+	  --convert $(PLOT_RUN)/convert/tt --ota1 $(PLOT_RUN)/ota1/tt
 
 # README RESULTS
 # The results table in README.md is generated. signoff writes it as

@@ -98,12 +98,14 @@ def measure(table):
     phase = float(np.median(np.diff(rises))) / PHASES_PER_CONVERSION
     codes = []
     ideals = []
+    inputs = []
     for rise, middle in pulses:
         sampled = rise - LATENCY_PHASES * phase
         if sampled < time[0]:
             raise MeasurementError(f"the sample of the code at {rise * 1e6:.4f} us precedes the file")
         codes.append(read_code(table, middle))
         ideals.append(ideal_code(table, sampled))
+        inputs.append(value_at(table, "vin", sampled))
 
     # The first DC input is also the wake-up sample.
     dc = range(DC_INPUTS)
@@ -125,9 +127,10 @@ def measure(table):
         raise MeasurementError("no whole conversion after the third for the power window")
 
     figures = []
-    for number, (code, ideal) in enumerate(zip(codes, ideals), 1):
+    for number, (code, ideal, vin) in enumerate(zip(codes, ideals, inputs), 1):
         figures.append((f"code_{number}", str(code)))
         figures.append((f"ideal_code_{number}", f"{ideal:.3f}"))
+        figures.append((f"input_{number}_v", f"{vin:.9f}"))
     figures += [
         ("phase_ns", f"{phase * 1e9:.4f}"),
         ("dc_err_lsb", f"{max(abs(error(index)) for index in dc):.4f}"),

@@ -6,7 +6,7 @@ import tomllib
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-BENCH_TARGETS = ["test", "convert", "convert-edges", "mismatch", "crossed-sweep"]
+BENCH_TARGETS = ["test", "convert", "convert-edges", "mismatch", "crossed-sweep", "model-ramp"]
 CONTROLLER = "-o build/rtl/adc_ctrl.vvp"
 
 
