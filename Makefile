@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/addicyc.toml
 
-.PHONY: all rtl test convert convert-edges mismatch crossed-sweep results layout layout-picture logic flow model-ramp plots clean
+.PHONY: all rtl test convert convert-edges mismatch crossed-sweep results layout layout-picture logic flow model-ramp plots datasheet clean
 
 all: rtl
 
@@ -107,6 +107,15 @@ PLOT_RUN ?= build/signoff/addicyc/spec
 plots:
 	$(PLOT_PYTHON) doc/plots.py --model build/model_ramp/spec/model/tt --linearity build/model_ramp \
 	  --convert $(PLOT_RUN)/convert/tt --ota1 $(PLOT_RUN)/ota1/tt
+
+# DATASHEET
+# The performance table in doc/datasheet.md is generated from spec/values.csv of a
+# signoff run, and RUN_NAME names that run in its caption (e.g. RUN_NAME="CI of commit abc1234").
+RESULTS_DIR ?= build/signoff/addicyc/spec
+
+datasheet: $(RESULTS_DIR)/values.csv
+	test -n "$(RUN_NAME)" || { echo "datasheet: give RUN_NAME, e.g. RUN_NAME='CI of commit abc1234'" >&2; exit 1; }
+	$(PYTHON) -m addicyc.datasheet $(RESULTS_DIR)/values.csv signoff/addicyc.limits.toml $(CONFIG) "$(RUN_NAME)" doc/datasheet.md
 
 # README RESULTS
 # The results table in README.md is generated. signoff writes it as

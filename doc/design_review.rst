@@ -155,8 +155,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 29
      - The rail gain costs SNDR, not DC accuracy: holding OUT at 0.80 V takes 267 uV more at the inverting input than mid-scale at ss_hot.
      - medium
-     - The OTA's static error at both rails is measured for the model. The rail rows stay open with three recorded attempts (case 18).
-     - ota1 and benches/ota1_gain.sp print ``static_lo_uv`` and ``static_hi_uv`` at every corner (292 uV at 0.80 V at ss_hot on the extraction). The model takes them when it is built.
+     - Fixed in the model. The model bench measures the static error of ota1 and ota2 at 0.30 V, VCM and 0.80 V at each corner, and every amplification of the model adds it at its output level. The rail rows stay open with three recorded attempts (case 18).
+     - ota1 and benches/ota1_gain.sp print ``static_lo_uv`` and ``static_hi_uv`` at every corner (292 uV at 0.80 V at ss_hot on the extraction). model prints ``stage1_error_low_uv`` to ``stage2_error_high_uv`` at every corner, and model_sndr holds the SNDR that carries them.
    * - 30
      - A configuration in signoff/ that CI does not run: signoff/crossed.toml included the whole configuration and added four corners.
      - medium
@@ -175,8 +175,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 33
      - A command bench loses what signoff does for a deck ($ROOT and the controller's .vvp), and a failed characterisation voids every figure of convert.
      - medium
-     - Not built yet. Comes with the model and its characterisation inside convert.
-     - model and agreement are listed in signoff/pending.
+     - Fixed. convert is a command bench (addicyc.convert_bench) whose cell list names every leaf block. It first runs the model bench's characterisation decks, which are about 1.5 min a corner and ran through at every corner, so a failed characterisation stops it before the long deck. It then runs benches/convert.sp with its settings unchanged, with the controller linked into its run folder and named by a relative path as signoff does for a deck.
+     - convert at every corner (model_agreement from ``code_diff_lsb``, and the transistor rows as before); ``make convert-edges`` ran the second input set through the command at every corner; tests/test_convert_bench.py checks the deck's controller path and link.
    * - 34
      - The suggested start-up fault cannot be caught: a stuck aid lets the bias settle fast at several times its current.
      - medium
@@ -185,5 +185,5 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
    * - 35
      - The model would count the rail error twice, since a full-scale stage-1 run already holds the OTA's static error at 0.72 to 0.79 V.
      - medium
-     - Not built yet. The model takes its shift from a run whose residues stay near mid-scale.
-     - Comes with the model, with a unit test that fails on a double count. model is listed in signoff/pending.
+     - Fixed. The shifts come from a stage-1 run of VIN = VCM + Vref/3, whose residues stay within 83 mV of VCM, each less the ideal residue and the static error that the model adds at that level. The full-scale run gives only the slew rate, the time constant and the dead time.
+     - model and convert at every corner; tests/test_model.py plants a shift and a rail error three times the measured one and fails if the shift does not come back, or if the static error is taken out twice.

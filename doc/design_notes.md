@@ -423,6 +423,72 @@ We took 2 um / 2 um with 150 fF, which stays further from short-channel effects 
 
 The bench's first form took about 1.5 min a corner, since each AC run repeated an operating point of the whole deck found by dynamic gmin stepping (20.7 s and 1865 iterations at ff_cold, against 5.1 s for its parts solved one by one). It now simulates one configuration at a time (`.param part` with `.if`), runs its four probe drives by `alter` of the sources' AC magnitudes, and gathers every loop into one loops.dat, in about 30 s a corner. Every printed figure is identical to the first form's at tt and ff_cold.
 
+## Model
+
+### What the model holds
+model/addicyc_model.sv is a real-number model of the analog core around the real controller, adc_ctrl. Each stage is one module, residue_stage, driven by the controller's phase outputs. It samples VIN at the end of its sampling phase and decides on the held sample with the ladder's taps. Each amplification gives OUT = (1 + C1/C2) v - (C1a Va + C1b Vb)/C2 plus the phase's fixed shift and the OTA's static error, then slews and settles with the measured time constant over the phase. Each feedback phase adds its own shift and the hold droop, and the comparators decide on the held residue. The static error is the input that holds OUT at a level, less its value at mid-scale, as a parabola through the DC points at 0.30 V, VCM and 0.80 V. An amplification after a feedback phase takes (1 + C1/C2) times the error at its new level, less the error at the level it was held at, which is what charge conservation at X gives. A behavioural copy of the phase driver's clock gate and power-down synchroniser releases the controller at the second gated edge, as the transistors do. The noise is a seeded Gaussian on each sample and each amplification.
+
+### Where each parameter comes from
+The model bench (`python3 -m addicyc.model`, a command bench) and the convert command run the same characterisation at each corner through the corner's header and netlist. Nothing is read from another bench's files.
+
+| parameter | deck | how |
+|---|---|---|
+| C1a/C2, C1b/C2 of each stage | none | areas of the cap_cmim units in the netlist the run simulates |
+| static errors of ota1 and ota2 at 0.30 V, VCM, 0.80 V | benches/model_dc.sp | both OTAs on one bias, each inverting input servoed so that OUT sits at the level, operating point |
+| ladder taps, VRP and VRN at the pins | benches/model_dc.sp | the ladder on the 100 Ohm reference sources, operating point |
+| fixed shifts of A1, each feedback phase, A2 and A3, and A4 | benches/model_stage1.sp | one conversion of VCM + Vref/3, whose residues stay within 83 mV of VCM, read just before each edge |
+| hold droop | benches/model_stage1.sp | F1 stretched to 1 us, line through its last 0.5 us |
+| slew rate, time constant, dead time | benches/model_stage1.sp | a full-scale A1 after the first conversion |
+| noise of the sample and of each amplification | benches/model_noise.sp | .noise of ota1 with its bias and s1_caps in the sampling loop (C2's bottom plate against X) and in the amplification loop (OUT), 10 kHz to 10 GHz, no KLU |
+| rppd noise check | benches/model_noise.sp | one ladder segment's output noise over the thermal noise of the resistance that the same analysis gives; the bench stops outside 0.8 to 1.25 |
+
+The stage-1 deck holds the bias, ota1, ota2, s1_caps, s2_caps, the ladder and both stages' switch drivers (drive). The drivers' inputs are ideal edges from the conversion sequence at the phase driver's typical timing (controller outputs 0.5 ns after the edge, strobe at 1.2 ns, gap of 6 ns), and the reference gates follow the decisions that the input gives. It runs 3.7 us in about 1.5 min a corner on one thread. Each shift is what the deck gave less the ideal residue and the static error that the model adds at that level, so the static error enters the model once (finding 10 of the review of the corners work). tests/test_model.py plants a shift and a rail error three times the measured one, and checks that the shift comes back unchanged and that a double subtraction moves it by more than 10 uV.
+
+Stage 2 is characterised at DC only. Its offset enters each later amplification as (C1/C2) times its mid-scale error, as in stage 1, and its noise is four times stage 1's, since its capacitors are a sixteenth.
+
+### Three differences between the deck and the converter
+Against the settle bench's full-scale A1 (CI of 2507fc8), the deck first read OUT1 0.34 mV low at ss_hot, and 0.37 to 0.40 mV low at tt, ss_cold and ff_cold. Reading the real converter's switch gates at ss_hot (a copy of that settle run, stopped after A1) gave the cause in three steps.
+
+- The phase driver's timing is not the cause. With the gap and strobe of the real ss_hot run (9.1 and 1.9 ns after the gated edge) the deck read the same 0.78786 V.
+- Stage 2 started from discharged nodes and amplified them with fixed references, so ota2 sat at 1.04 V. Its rail current moved the shared cascode lines (vbcn 0.486 to 0.490 V over the second half of the phase) and bent OUT1 down by 0.3 mV from 100 ns on. Stage 2 now holds in its feedback configuration until it samples A4, and then resolves its input as stage 1 did.
+- The ladder draws 2.7 uA through the 100 Ohm reference sources, so the references at the pins are 0.26 mV inside 0.80 and 0.30 V. Without the ladder in the deck, the A1 residue 2 VIN - VRP read 0.3 mV low at every corner. The ladder is now in the deck, and the DC deck gives the model the pin levels.
+
+With both fixes the deck's full-scale A1 is 68, 38 and 83 uV below the settle bench's at tt, ss_hot and ff_cold at the end of the phase. The shifts of the later phases depend on the level. Taking the settle bench's own residues as the held values, the model's A2, A3 and A4 at full scale are 0.37 to 0.70 mV below that bench's, while its A1 and F1 are 0.1 to 0.6 mV above. The shifts come from the mid-scale run, as the review asks, so this stays in the model as a level-dependent error of about 0.5 LSB at the input.
+
+### Model SNDR
+SNDR_PLACEHOLDER
+
+### The planted model fault
+tests/faults/c4_unit_typo.patch types the length of one C4 unit in stage 2 as 4.565 um in place of 6.455 um. C4 is then 15 % short and stage 2 amplifies by 2.17 in place of 2. s2_caps stays a schematic, and the model bench reads its capacitor ratio from the netlist it simulates. Before choosing it we ran the model on the ss_hot parameters with stage 2's C4 cut: 56.6 dB with 90 % of one unit, 53.4 dB with 80 % and 50.6 dB with 70 %, against 58.8 dB unpatched. Halving ota1's gain would leave about 57 dB at ss_hot by estimate, above the limit, while a gain error of a later stage, which redundancy does not absorb, shows at once. In a patched copy the model bench gave 51.35 dB at tt (`signoff sim`, noiseless 51.41 dB).
+
+## Controller and logic
+
+### Enable, power-down and reset
+adc_ctrl registers EN at each rising edge of the gated clock. A sample is taken at a sampling edge only while the registered EN is high. When EN falls, the samples already taken are still converted and come out with DVALID, and the sequence then stops in an idle state with every switch open and DVALID low. EN returning before the stop lets the next sampling edge take a sample. EN returning after the stop restarts the sequence as after reset, with the first sample at the fifth rising edge counting the first that sees EN high. PD and RST_N reset the controller asynchronously from any phase, PD through the phase driver's synchroniser. Samples in flight are dropped, and no DVALID follows until a new sample has been converted. DVALID is high for one clock a code, 19 phases after the code's sampling edge, and never for a dropped, partial or earlier sample. With EN held high from reset the sequence is the same cycle for cycle as before. A side-by-side run of the two versions over 300,000 cycles with random comparator inputs and 763 random resets found no difference in any of the 24 outputs, and a bounded check of a Yosys miter over 60 cycles passed. The controller has 56 flip-flops, against 55 before.
+
+RST_N reaches the controller's reset through the phase driver's gate without the synchroniser that PD passes, so an RST_N release next to a rising clock edge can leave the flip-flops in different states. The datasheet asks that RST_N be released while CLK is low. Clearing the synchroniser's latches from RST_N too would remove the condition, and was not done here because the phase driver would have to be run again through every corner.
+
+### Logic bench
+benches/logic_tb.sv runs adc_ctrl inside the noiseless real-number model with ideal parameters, where DOUT = floor((VIN - VRN)/LSB + 0.25). It checks 77 cases and 3114 codes: the eight DC inputs, a ramp in half-code steps, 500 random inputs, PD asserted in each of the 12 phases and released at 12 positions in the clock period, RST_N pulsed in each phase, EN low in each phase for one phase, for twelve and until the sequence stops, and a comparator pair that never becomes ready. At every mid-phase it also checks the switch pattern against the phase table, that DVALID comes exactly when a code is due, and the first-sample timing after PD, RST_N and EN. A pair that never becomes ready counts as not fired, as the transistor decode does. Redundancy then keeps the code within 1 LSB while the residue stays within plus or minus Vref/2. Outside that window one lost decision di moves the code by at most 2^(9-i) codes, and a stage-2 pair lost for a whole conversion by at most 32. The bench allows exactly these bounds, which the run reached for d5 and d7 to d10. It prints logic.failures and, from reset to the first code, logic.unknown_outputs, and prints nothing unless every case ran. It takes about 5 s with compilation.
+
+tests/faults/late_decision.patch loads d10 and the corrected code into DOUT one phase late, while DVALID still rises at the end of phase 9, so DOUT holds its earlier value while DVALID is high. A decision captured one phase late in d1 to d9 is harmless, since the comparators hold their outputs until their next strobe two phases later, and moving d2's capture gave only 18 failures inside the forced windows. The patched copy gives 2072 failures.
+
+## Flow
+
+flow/run.sh runs the kit's stock OpenROAD flow for ihp-sg13g2 on adc_ctrl with CORNERS = slow fast, then loads the routed layout with the flow's own extraction and reports each corner alone. addicyc/flow.py reads those reports and prints flow.setup_slack_ns, flow.hold_slack_ns and flow.violations, and fails on a missing corner, report or line. The core is square at 35 % utilisation (155 um a side), with the pins on the top and bottom edges. The SDC sets 5 % derate early and late on cells and nets, and holds every output's clock-to-output, tree latency included, under the phase driver's strobe delay of 0.89 ns at ff_cold: each output has an output delay of the period less 0.89 ns against clk, with a 10 fF load. The inputs hi1, lo1, hi2, lo2, en and rst_n arrive half a period late at most, from sg13g2_buf_2.
+
+| corner | setup slack | hold slack |
+|---|---|---|
+| slow (1.08 V, 125 C) | 0.061 ns | 0.353 ns |
+| fast (1.32 V, -40 C) | 0.549 ns | 0.159 ns |
+
+Routing, antenna, slew, capacitance and fanout violations are 0. The worst path at the slow corner is 0.38 ns of clock tree, 0.32 ns of clock-to-output (dfrbpq_2) and 0.12 ns through a buf_8 output buffer. The slow corner is held to the fast corner's strobe delay, though the strobe at ss_cold comes 1.90 ns after the edge, and the slow Liberty is at 125 C. A run takes about 3.3 min of wall time and 4.2 CPU minutes.
+
+### Failures met
+- Setup missed by 0.03 ns at the slow corner on 21 outputs: two levels of buf_4 in the clock tree (0.47 ns), 0.31 ns of clock-to-output and a 0.14 ns output buffer. Clock buffers of buf_8 and buf_16 (0.38 ns) and a setup margin of 0.1 ns, which made repair upsize the output flip-flops and buffers, gave +0.06 ns.
+- Detailed routing took 19 rounds (275 s) on one spacing error between clk and VDD beside a pin on the left edge, where the ring's via stacks come within 1.3 um of Metal3 pins. Pins on the top and bottom edges cut it to 4 rounds.
+- report_worst_slack has no corner option in this OpenROAD, and the first report stopped with STA-0562. The script reads sta::worst_slack_scene for each corner.
+
 ## Start-up and planted faults
 
 ### Rows that a stuck start-up aid fails
