@@ -418,6 +418,22 @@ module logic_tb;
     if (added < 6) fail($sformatf("no input found for decision %0d", decision));
   endtask
 
+  // RESTART
+  // From a release just made: the first sample within its window, no code
+  // before that sample's is due, and one a conversion after it.
+  task automatic expect_restart(input string pin, input real earliest, input real latest);
+    release_time = $realtime;
+    codes_before = codes;
+    @(sample_taken);
+    expect_near({"first sample after ", pin, " release"}, $realtime - release_time, earliest, latest);
+    first_sample = $realtime;
+    #(18 * PERIOD);
+    if (codes != codes_before) fail({"a code came out before the first sample after ", pin, " release was due"});
+    #(first_sample + 44 * PERIOD - $realtime);
+    if (codes - codes_before != 3)
+      fail($sformatf("%0d codes in the three conversions after %0s release", codes - codes_before, pin));
+  endtask
+
   task automatic expect_moved(input string what);
     if (moved_codes == moved_before)
       fail($sformatf("no code moved with %s forced not fired", what));
@@ -529,16 +545,7 @@ module logic_tb;
       @(posedge clk);
       #(phase * PERIOD / 12 + 1);
       pd = 1'b0;
-      release_time = $realtime;
-      codes_before = codes;
-      @(sample_taken);
-      expect_near("first sample after PD release", $realtime - release_time, 830, 1000);
-      first_sample = $realtime;
-      #(18 * PERIOD);
-      if (codes != codes_before) fail("a code came out before the first sample after PD release was due");
-      #(first_sample + 44 * PERIOD - $realtime);
-      if (codes - codes_before != 3)
-        fail($sformatf("%0d codes in the three conversions after PD release", codes - codes_before));
+      expect_restart("PD", 830, 1000);
       end_case(-1);
     end
 
@@ -550,17 +557,7 @@ module logic_tb;
       at_phase(phase);
       rst_n = 1'b0;
       #30 rst_n = 1'b1;
-      release_time = $realtime;
-      codes_before = codes;
-      @(sample_taken);
-      expect_near("first sample after RST_N release", $realtime - release_time,
-                  3.5 * PERIOD - 50 - 1, 3.5 * PERIOD - 50 + 1);
-      first_sample = $realtime;
-      #(18 * PERIOD);
-      if (codes != codes_before) fail("a code came out before the first sample after RST_N release was due");
-      #(first_sample + 44 * PERIOD - $realtime);
-      if (codes - codes_before != 3)
-        fail($sformatf("%0d codes in the three conversions after RST_N release", codes - codes_before));
+      expect_restart("RST_N", 3.5 * PERIOD - 50 - 1, 3.5 * PERIOD - 50 + 1);
       end_case(-1);
     end
 
