@@ -21,13 +21,17 @@ VIEWS = {
     "ota1": "extracted core",
     "settle": "extracted core",
     "powerdown": "extracted core",
-    "startup": "schematic",
+    "startup": "extracted ota1",
     "ota2": "schematic",
     "comparator": "schematic",
     "decode": "schematic",
     "model": "model (parameters from this corner's schematic and extracted-core decks)",
     "logic": "RTL and model",
     "flow": "routed controller",
+}
+# Figures whose view is not their bench's.
+FIGURE_VIEWS = {
+    "convert.code_diff_lsb": "noiseless model against the extracted-core converter",
 }
 
 
@@ -88,6 +92,7 @@ def read_row(spec, path, corner_names):
         raise MeasurementError(f"{path}: row {name} names unknown corners {', '.join(unknown)}")
     return {"name": name, "bench": bench, "min": spec.get("min"), "max": spec.get("max"),
             "unit": spec.get("unit", ""), "about": spec.get("about", ""), "corners": list(corners),
+            "view": FIGURE_VIEWS.get(figure, VIEWS[bench]),
             "stretch": bool(spec.get("stretch", False)), "samples": spec.get("samples"),
             "statistic": spec.get("statistic")}
 
@@ -208,7 +213,7 @@ def table(corners, rows, values, allow_missing=False):
         name = f"{row['name']} (stretch)" if row["stretch"] else row["name"]
         lines.append("| " + " | ".join(cell(text) for text in
                                         [name, about_text(row), limit_text(row)] + cells +
-                                        [VIEWS[row["bench"]], status]) + " |")
+                                        [row["view"], status]) + " |")
     if missing and not allow_missing:
         raise MeasurementError(f"no value for {', '.join(missing)}")
     return lines, missing

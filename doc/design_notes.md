@@ -6,20 +6,23 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 The convert deck runs 19 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and 638 after them, on the schematic. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit 2507fc8, `.ci/run` with an empty HOME and CI=true, nothing else running on the 8 cores) took 32.6 min of wall time and 209.2 CPU minutes of user time (1.1 of system time), as `.ci/run` prints at its end. A second run at commit 5075486, whose circuits, benches and configurations are those of 2507fc8, gave the same results table in 33.7 min and 219.1 CPU minutes, and a third at commit 53d05d6, after both layout scripts moved their drawing helpers into layout/drawing.py with identical GDS geometry (strmcmp), gave it in 33.4 min and 218.9 CPU minutes. The CPU time of one run moves by about 5 %. The CI of e82f65e had taken 31.8 min and 235 CPU minutes with ota1 on its schematic. The budget is 200 CPU minutes, and the miss is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run in the CI of 2507fc8, from the start of its deck to its last file, with one ngspice thread each, beside those of the CI of e82f65e:
+The last CI run (fresh clone of commit 30f1cc1, `.ci/run` with an empty HOME and CI=true, on 8 cores with nothing else running) took 35.7 min of wall time and 230.7 CPU minutes of user time (1.5 of system time), as `.ci/run` prints at its end. It is the first CI with the model, logic and flow benches, the characterisation inside convert and the model and logic faults. The CI of 2507fc8 without them took 209.2 CPU minutes, and two more runs of its circuits 219.1 and 218.9, so the CPU time of one run moves by about 5 %. The budget is 200 CPU minutes, and the miss is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run in the CI of 30f1cc1, from its command line to its last file, with one ngspice thread each, beside those of the CI of 2507fc8:
 
-| bench | runs | minutes a run, 2507fc8 | total | minutes a run, e82f65e |
+| bench | runs | minutes a run, 30f1cc1 | total | minutes a run, 2507fc8 |
 |---|---|---|---|---|
-| convert | 4 | tt 28.5, ss_hot 26.4, ss_cold 27.4, ff_cold 30.3 | 112.6 | 27.7 to 30.9 |
-| settle | 4 | tt 8.4, ss_hot 8.1, ss_cold 8.3, ff_cold 9.5 | 34.2 | 6.8 to 8.5 |
-| comparator | 120 | 0.20 to 0.34, mean 0.26 | 31.4 | 0.3 to 0.6, mean 0.47 |
-| ota1 | 4 | tt 4.1, ss_hot 4.8, ss_cold 6.7, ff_cold 5.6 | 21.1 | 5.3 to 7.8 |
-| decode | 4 | 0.4 to 0.5 | 2.0 | 0.5 |
-| ota2 | 4 | 0.35 to 0.53 | 1.7 | at most 0.4, one configuration |
-| startup | 8 | 0.35 to 0.38 with its fault rerun | 3.0 | at most 0.4 |
-| powerdown | 1 | 1.5 | 1.5 | 1.2 |
+| convert | 4 | tt 29.5, ss_hot 27.9, ss_cold 29.7, ff_cold 31.2, of which the characterisation 1.7 to 2.3 | 118.3 | 26.4 to 30.3, no characterisation |
+| settle | 4 | tt 9.0, ss_hot 8.3, ss_cold 8.9, ff_cold 9.8 | 36.0 | 8.1 to 9.5 |
+| comparator | 120 | 0.19 to 0.30, mean 0.24 | 28.9 | 0.20 to 0.34, mean 0.26 |
+| ota1 | 4 | tt 4.8, ss_hot 5.5, ss_cold 7.2, ff_cold 6.2 | 23.7 | 4.1 to 6.7 |
+| model | 4 | tt 1.65, ss_hot 1.54, ss_cold 2.03, ff_cold 1.67 | 6.9 | new |
+| flow | 1 | 3.0 (two threads) | 3.0 | new |
+| decode | 4 | 0.46 to 0.49 | 1.9 | 0.4 to 0.5 |
+| ota2 | 4 | 0.41 to 0.48 | 1.8 | 0.35 to 0.53 |
+| powerdown | 1 | 1.4 | 1.4 | 1.5 |
+| startup | 4 | 0.31 to 0.35 | 1.3 | 0.35 to 0.38 |
+| logic | 1 | 0.08 | 0.1 | new |
 
-signoff/crossed.toml, signoff/ota1.toml and signoff/s1_caps.toml ran before these in under 3 min together, with the layout fault of s1_caps. The settle runs are longer than before because their stretched phases last 2 us (Stage 1, The settling reading and slow tails). The convert deck converts one input fewer, but its ota1 is now the extraction and the cascode lines of the bias draw more current.
+The three faults of signoff/addicyc.toml took 167 s of wall time together: the model fault reruns the model bench at four corners, the logic fault the logic bench, and the start-up fault the startup bench at four corners. signoff/crossed.toml, signoff/ota1.toml and signoff/s1_caps.toml ran before the converter's configuration in under 3 min together, with the layout fault of s1_caps. By their wall times the new benches and faults take about 26 CPU minutes: the model bench about 7, the characterisation in convert about 8, the model fault about 7, and the flow about 4 with its two threads. The whole run grew by 21.5 CPU minutes over 2507fc8 and by 11.6 over the two later runs of its circuits.
 
 
 
@@ -45,6 +48,8 @@ Each lever was measured on one thread against the same circuits, while other run
 | convert, settle, ota1 | ota1's extraction with its fingers merged (Stage 1, ota1 drawn) | 24.8 % more than the schematic | 0.85 % more | signoff matches the netlist against the schematic |
 
 With the wake-up input at code 729 and the second set's at 384, neither is an endpoint of the fit line, since an endpoint would always read zero error. addicyc.convert fails when the wake-up input is an endpoint. The power window now holds five whole conversions in place of six.
+
+The model bench's stage-1 deck ran with trapezoidal integration at reltol = 1e-4. Against a reltol = 1e-5 run at tt, the shifts it measures were 2.6, 1.6, 12.8 and 13.3 uV off (A1, feedback, later A, A4), against 5.0, 2.5, 24.4 and 22.9 uV with gear, and it took 1.5 min against 1.75 min with four runs sharing the machine. reltol = 1e-3 was 40 to 83 uV off and was not kept.
 
 We did not keep these:
 - trapezoidal integration with KLU in settle, at reltol = 1e-4. It took 48550 to 37509 Newton iterations at tt and 46353 to 36239 at ss_cold, and against a reltol = 1e-5 reference at tt it was 0.056 uV off in err_uv against 0.061 uV for the deck as it is. It was further off in err_f1 (0.22 against 0.16 uV) and err_a4 (0.10 against 0.06 uV), so it fails the rule that a lever may be no further off.
@@ -156,6 +161,9 @@ The first phase driver strobed two delay cells (0.8 ns at tt, about 0.55 ns at f
 
 ### The decision timeout was 12.8 ns
 With 120 kOhm and 130 fF the timeout came 12.8 ns after the strobe at tt. The capacitor is now 100 fF. The decode bench measured 8.9 ns at tt, 10.8 ns at ss_hot, 11.3 ns at ss_cold and 7.3 ns at ff_cold from the strobe to done with the kit cells, and measures 9.0 ns at tt, 11.6 ns at ss_cold and 7.3 ns at ff_cold with the compact logic.
+
+### The bottom-plate group closes before the blanking
+Reading the switch gates of the settle bench at ss_hot (a copy of its run in the CI of 2507fc8, stopped after A1) showed that a bottom-plate switch of the new phase closes for a moment at each edge. The controller moves its outputs 0.5 ns after the gated edge, and nbb falls only at the strobe, 1.9 ns after it. bout is bot and nbb, so C2's bottom plate closes on OUT1 0.9 ns after the gated edge and opens again when nbb falls. At the sampling edge bin is still closed until 1.5 ns, so VIN and OUT1 are joined through C2's bottom plate for about 0.55 ns. The top plates opened 0.6 ns after the edge, so the held charge does not see it, and OUT1 starts to move before the gap ends (0.61 V 2 ns after the gated edge of a full-scale A1). It is not fixed here. A fix must hold each switch that closes in the new phase open until the gap ends, while the switches that open still wait for the strobe, and the phase driver must then run again at every corner.
 
 ## Compact phase driver and decode
 
@@ -455,8 +463,32 @@ Against the settle bench's full-scale A1 (CI of 2507fc8), the deck first read OU
 
 With both fixes the deck's full-scale A1 is 68, 38 and 83 uV below the settle bench's at tt, ss_hot and ff_cold at the end of the phase. The shifts of the later phases depend on the level. Taking the settle bench's own residues as the held values, the model's A2, A3 and A4 at full scale are 0.37 to 0.70 mV below that bench's, while its A1 and F1 are 0.1 to 0.6 mV above. The shifts come from the mid-scale run, as the review asks, so this stays in the model as a level-dependent error of about 0.5 LSB at the input.
 
+### Agreement on the second input set
+Before the convert bench became a command, `make convert-edges` ran the second set of DC inputs (tests/cases/convert_edges.sp: the wake-up input at code 384, then codes 1, 383, 511, 639, 640, 1000 and 1022) through the command at every corner, one run a corner with the characterisation first. Every run went through, and the model's codes lie within 1 LSB of the transistors' at every corner (extracted core, schematic elsewhere, model noiseless):
+
+| corner | transistor codes | model codes | dc_err_lsb, wake_err_lsb, code_diff_lsb |
+|---|---|---|---|
+| tt | 384, 1, 383, 511, 639, 640, 1000, 1022 | 383, 0, 382, 510, 638, 640, 999, 1021 | 0, 0, 1 |
+| ss_hot | 384, 1, 383, 511, 639, 640, 1000, 1021 | 384, 0, 382, 510, 638, 640, 999, 1021 | 0.98, 0.38, 1 |
+| ss_cold | 383, 0, 382, 511, 639, 640, 1000, 1021 | 383, 0, 382, 510, 638, 640, 1000, 1022 | 1.00, 0, 1 |
+| ff_cold | 384, 1, 383, 511, 639, 640, 1001, 1023 | 384, 0, 382, 511, 639, 640, 1000, 1022 | 0.63, 0.38, 1 |
+
+The model reads one code low on most inputs. That is the level-dependent shift above. The shifts come from residues near mid-scale, where each feedback phase moves C1's bottom plates by about 0.3 V from the references, and the model applies them to residues of every level. We have not separated the cause further. The agreement row holds at 1 LSB with no margin left.
+
 ### Model SNDR
-SNDR_PLACEHOLDER
+The model bench runs the model on a coherent 2048-point full-scale sine (211 cycles, amplitude 0.25 V less half an LSB, not recentred for the fixed shift) with noise seed 1, and once without noise. The noise is an estimate from .noise, and the input-referred figure beside it weights each amplification's noise by the gain ahead of it. CI of 30f1cc1, parameters from each corner's own decks (extracted core, the rest on their schematics):
+
+| corner | sndr_db | noiseless | input noise estimate (uV) | sample, amplification noise (uV) | shift of A1, F, later A, A4 (uV) | time constant (ns) | droop (uV/us) |
+|---|---|---|---|---|---|---|---|
+| tt | 59.69 | 61.05 | 91.0 | 63.2, 106.9 | -1420, +1471, -1919, -2151 | 24.3 | 21.7 |
+| ss_hot | 59.07 | 60.52 | 97.2 | 67.5, 114.3 | -1369, +1170, -1249, -1363 | 19.1 | 35.3 |
+| ss_cold | 60.05 | 61.34 | 88.8 | 54.2, 116.2 | -1304, +1191, -1549, -1716 | 17.7 | -0.5 |
+| ff_cold | 60.94 | 61.92 | 67.1 | 57.2, 53.7 | -1601, +2294, -3000, -3253 | 15.9 | 173.0 |
+
+Every corner meets the 56 dB row, and the 59 dB stretch as well, ss_hot by 0.07 dB. The estimate of the review of the corners work, 57.6 dB at ss_hot with 124 uV of noise, assumed more noise than .noise gives. The time constant is that of the tail after the A1 overshoot, so it describes the last few millivolts only. The droop at ff_cold matches the settle bench's F1 droop (-173 uV/us), and rppd gave its thermal noise at every corner (ratio 1.000).
+
+### Linearity of the model
+`make model-ramp` runs the model bench at tt and then the noiseless model on a slow ramp of eight inputs a code, from VRN - 1 LSB to VRP + 1 LSB (8208 conversions). DNL is each inner code's count over the mean, less 1, and INL its running sum with the line through the first and last transitions removed, so both are resolved to 1/8 LSB. With the model and decks of commit 30f1cc1 it gave DNL from -0.25 to +0.125 LSB, INL within plus and minus 0.375 LSB, and no missing code. The largest DNL sits at the stage-1 decision boundaries (codes 383 and 639 in a slow-hot run). doc/model_linearity.png is drawn from this ramp.
 
 ### The planted model fault
 tests/faults/c4_unit_typo.patch types the length of one C4 unit in stage 2 as 4.565 um in place of 6.455 um. C4 is then 15 % short and stage 2 amplifies by 2.17 in place of 2. s2_caps stays a schematic, and the model bench reads its capacitor ratio from the netlist it simulates. Before choosing it we ran the model on the ss_hot parameters with stage 2's C4 cut: 56.6 dB with 90 % of one unit, 53.4 dB with 80 % and 50.6 dB with 70 %, against 58.8 dB unpatched. Halving ota1's gain would leave about 57 dB at ss_hot by estimate, above the limit, while a gain error of a later stage, which redundancy does not absorb, shows at once. In a patched copy the model bench gave 51.35 dB at tt (`signoff sim`, noiseless 51.41 dB).
@@ -475,7 +507,7 @@ tests/faults/late_decision.patch loads d10 and the corrected code into DOUT one 
 
 ## Flow
 
-flow/run.sh runs the kit's stock OpenROAD flow for ihp-sg13g2 on adc_ctrl with CORNERS = slow fast, then loads the routed layout with the flow's own extraction and reports each corner alone. addicyc/flow.py reads those reports and prints flow.setup_slack_ns, flow.hold_slack_ns and flow.violations, and fails on a missing corner, report or line. The core is square at 35 % utilisation (155 um a side), with the pins on the top and bottom edges. The SDC sets 5 % derate early and late on cells and nets, and holds every output's clock-to-output, tree latency included, under the phase driver's strobe delay of 0.89 ns at ff_cold: each output has an output delay of the period less 0.89 ns against clk, with a 10 fF load. The inputs hi1, lo1, hi2, lo2, en and rst_n arrive half a period late at most, from sg13g2_buf_2.
+flow/run.sh runs the kit's stock OpenROAD flow for ihp-sg13g2 on adc_ctrl with CORNERS = slow fast, then loads the routed layout with the flow's own extraction and reports each corner alone. addicyc/flow.py reads those reports and prints setup_slack_ns, hold_slack_ns and violations, which signoff reads as the flow bench's figures, and fails on a missing corner, report or line. The core is square at 35 % utilisation (155 um a side), with the pins on the top and bottom edges. The SDC sets 5 % derate early and late on cells and nets, and holds every output's clock-to-output, tree latency included, under the phase driver's strobe delay of 0.89 ns at ff_cold: each output has an output delay of the period less 0.89 ns against clk, with a 10 fF load. The inputs hi1, lo1, hi2, lo2, en and rst_n arrive half a period late at most, from sg13g2_buf_2.
 
 | corner | setup slack | hold slack |
 |---|---|---|
