@@ -106,12 +106,12 @@ def static_error(y, low, mid, high, level_low, level_high):
 
 
 # STAGE-1 SEQUENCE
-# One conversion of VCM + Vref/3, whose residues stay within 83 mV of VCM,
-# with F1 stretched for the droop, then the sampling phases and A1 of a
-# full-scale input for the slew rate and the time constant. The phase
-# driver's switch drivers are the real ones. Their inputs are ideal edges at
-# the phase driver's typical timing, and the reference gates follow the
-# decisions that these inputs give.
+# One conversion of VCM + Vref/3, whose residues stay within 83 mV of VCM and
+# whose decisions alternate, then the sampling phases, A1 and a stretched F1
+# of a full-scale input for the slew rate, the time constant and the droop.
+# The phase driver's switch drivers are the real ones. Their inputs are ideal
+# edges at the phase driver's typical timing, and the reference gates follow
+# the decisions that these inputs give.
 VIN_MID = VCM + VREF / 3
 VIN_FULL = 0.795
 FIRST_EDGE = 0.7e-6    # the bias is settled from discharged nodes by 0.35 us at every corner
@@ -157,7 +157,9 @@ def sequence():
     # The full-scale input gives d1 = +1. Stage 2 holds in its feedback
     # configuration until it samples A4, since amplifying the discharged
     # start drove ota2 to its rail, and the shared bias lines then bent OUT1
-    # by 0.3 mV within a phase.
+    # by 0.3 mV within a phase. Every phase of the mid-scale conversion has
+    # its normal length, since A2 after a stretched F1 read 0.8 mV from A2
+    # after a normal one.
     mid = {3: (True, False), 5: (False, True), 7: (True, False), 9: (False, True), 10: (False, True)}
     full = {3: (True, False)}
     second = {11: (True, False), 1: (False, True), 3: (True, False)}
@@ -165,11 +167,11 @@ def sequence():
     phases = [(1, 0.0, mid, holding), (2, FIRST_EDGE - PERIOD, mid, holding)]
     t = FIRST_EDGE
     for phase, length, decisions, stage2 in (
-            (3, PERIOD, mid, holding), (4, STRETCH, mid, holding), (5, PERIOD, mid, holding),
+            (3, PERIOD, mid, holding), (4, PERIOD, mid, holding), (5, PERIOD, mid, holding),
             (6, PERIOD, mid, holding), (7, PERIOD, mid, holding), (8, PERIOD, mid, holding),
             (9, PERIOD, mid, second), (10, PERIOD, mid, second), (11, PERIOD, full, second),
             (0, PERIOD, full, second), (1, PERIOD, full, second), (2, PERIOD, full, second),
-            (3, PERIOD, full, second)):
+            (3, PERIOD, full, second), (4, STRETCH, full, second)):
         phases.append((phase, t, decisions, stage2))
         t += length
     return phases, t
@@ -199,7 +201,7 @@ def window_points(starts, vdd, begin, end, low_inside):
 
 
 PHASE_NAMES = ("s", "a1", "f1", "a2", "f2", "a3", "f3", "a4", "a4_second", "s_full", "s_full_1", "s_full_2",
-               "s_full_3", "a1_full")
+               "s_full_3", "a1_full", "f1_full")
 
 
 def sequence_starts():
@@ -248,19 +250,19 @@ def read_stage1(path):
 
 
 def stage1_readings(time, out, starts, stop):
-    # OUT1 just before each edge, the droop of the stretched F1, and the
-    # full-scale A1's slew rate, time constant and dead time.
+    # OUT1 just before each edge of the mid-scale conversion, the droop of the
+    # stretched full-scale F1, and the full-scale A1's slew rate, time
+    # constant and dead time.
     ends = dict(zip(("a1", "f1", "a2", "f2", "a3", "f3", "a4"),
                     (starts["f1"], starts["a2"], starts["f2"], starts["a3"], starts["f3"], starts["a4"],
                      starts["s_full"])))
     if time[-1] < stop:
         raise MeasurementError(f"the stage-1 run ends at {time[-1] * 1e6:.4f} us, before {stop * 1e6:.4f} us")
     values = {name: float(np.interp(end - READ_BEFORE, time, out)) for name, end in ends.items()}
-    values["f1_short"] = float(np.interp(starts["f1"] + PERIOD - READ_BEFORE, time, out))
 
-    window = (time >= ends["f1"] - DROOP_WINDOW) & (time <= ends["f1"] - 1e-9)
+    window = (time >= stop - DROOP_WINDOW) & (time <= stop - 1e-9)
     if np.count_nonzero(window) < 10:
-        raise MeasurementError("fewer than ten points in the droop window of F1")
+        raise MeasurementError("fewer than ten points in the droop window of the stretched F1")
     values["droop"] = -float(np.polyfit(time[window], out[window], 1)[0])
 
     start = starts["a1_full"]
@@ -290,22 +292,29 @@ def stage1_readings(time, out, starts, stop):
 def shifts(readings, c1a, c1b, error, vrp=VRP, vrn=VRN):
     # The fixed shift of each phase: what the transistors gave, less the
     # ideal residue from the references at the pins and the static error that
-    # the model adds at that level, so that no effect is counted twice.
+    # the model adds at that level, so that no effect is counted twice. A
+    # later amplification and the feedback phase after it shift by a base
+    # plus half their split times the decision, the split being the shift
+    # after d = +1 less that after d = -1. A2 and A4 take d = -1, A3 d = +1.
     gain = 1.0 + c1a + c1b
 
     def ideal(v, hi, lo):
         return gain * v - c1a * (vrn if lo else vrp) - c1b * (vrp if hi else vrn)
 
-    first = readings["a1"] - (ideal(VIN_MID, True, False) + gain * error(readings["a1"]))
-
     def later(name, held, hi, lo):
         return readings[name] - (ideal(readings[held], hi, lo) - error(readings[held]) + gain * error(readings[name]))
 
+    low, high = later("a2", "f1", False, True), later("a3", "f2", True, False)
+    after_high = ((readings["f1"] - readings["a1"]) + (readings["f3"] - readings["a3"])) / 2
+    after_low = readings["f2"] - readings["a2"]
+    droop = readings["droop"] * PERIOD
     return {
-        "shift_first": first,
-        "shift_feedback": readings["f1_short"] - readings["a1"] + readings["droop"] * PERIOD,
-        "shift_later": (later("a2", "f1", False, True) + later("a3", "f2", True, False)) / 2,
-        "shift_last": later("a4", "f3", False, True),
+        "shift_first": readings["a1"] - (ideal(VIN_MID, True, False) + gain * error(readings["a1"])),
+        "shift_feedback": (after_high + after_low) / 2 + droop,
+        "shift_feedback_split": after_high - after_low,
+        "shift_later": (low + high) / 2,
+        "shift_later_split": high - low,
+        "shift_last": later("a4", "f3", False, True) + (high - low) / 2,
     }
 
 

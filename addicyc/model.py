@@ -95,7 +95,8 @@ def input_noise(params):
 # BENCH
 def figures(params, rppd_ratio):
     shown = []
-    for name in ("stage1.shift_first", "stage1.shift_feedback", "stage1.shift_later", "stage1.shift_last",
+    for name in ("stage1.shift_first", "stage1.shift_feedback", "stage1.shift_feedback_split", "stage1.shift_later",
+                 "stage1.shift_later_split", "stage1.shift_last",
                  "stage1.error_low", "stage1.error_mid", "stage1.error_high",
                  "stage2.error_low", "stage2.error_mid", "stage2.error_high"):
         shown.append((name.replace(".", "_") + "_uv", params[name] * 1e6))

@@ -21,9 +21,11 @@ module residue_stage (
   real error_low = 0.0, error_mid = 0.0, error_high = 0.0;  // X - VCM holding OUT at 0.30, VCM, 0.80 V
   real level_low = 0.30, level_high = 0.80;
   real shift_first = 0.0;                     // fixed shift of the first amplification
-  real shift_feedback = 0.0;                  // fixed shift of each feedback phase
-  real shift_later = 0.0;                     // fixed shift of each later amplification
-  real shift_last = 0.0;                      // fixed shift of amplification number last
+  real shift_feedback = 0.0;                  // fixed shift of each feedback phase at d = 0
+  real shift_later = 0.0;                     // fixed shift of each later amplification at d = 0
+  real shift_last = 0.0;                      // fixed shift of amplification number last at d = 0
+  real feedback_split = 0.0;                  // shift after d = +1 less after d = -1
+  real later_split = 0.0;
   integer last = 0;                           // stage 1: A4, which the next stage samples
   real slew = 0.0;                            // V/ns, 0 for complete settling
   real tau = 0.0;                             // ns
@@ -48,6 +50,10 @@ module residue_stage (
         / (level_high - level_low);
     d = y - vcm;
     return a * d + b * (d - (level_high - vcm)) * (d - (level_low - vcm)) - b * (level_high - vcm) * (level_low - vcm);
+  endfunction
+
+  function automatic integer decision(input logic fired_hi, input logic fired_lo);
+    return fired_hi ? 1 : (fired_lo ? -1 : 0);
   endfunction
 
   function automatic real gaussian(input real sigma);
@@ -82,7 +88,8 @@ module residue_stage (
     gain = 1.0 + c1a + c1b;
     va = fired_lo ? vrn : vrp;
     vb = fired_hi ? vrp : vrn;
-    shift = number == 1 ? shift_first : (number == last ? shift_last : shift_later);
+    if (number == 1) shift = shift_first;
+    else shift = (number == last ? shift_last : shift_later) + later_split * decision(fired_hi, fired_lo) / 2.0;
     ideal = gain * v - c1a * va - c1b * vb + shift - static_error(level);
     y = ideal;
     repeat (3) y = ideal + gain * static_error(y);
@@ -142,7 +149,7 @@ module residue_stage (
 
   always @(negedge fb) if (holding) begin
     holding = 1'b0;
-    #0.5 out = out + shift_feedback - droop * ($realtime - 0.5 - t_feedback);
+    #0.5 out = out + shift_feedback + feedback_split * decision(hi, lo) / 2.0 - droop * ($realtime - 0.5 - t_feedback);
     held = out;
     held_level = out;
     #0.5 hi = out > vthp;
@@ -225,6 +232,8 @@ module addicyc_model (
     else if (key == "stage1.shift_feedback") stage1.shift_feedback = number;
     else if (key == "stage1.shift_later") stage1.shift_later = number;
     else if (key == "stage1.shift_last") stage1.shift_last = number;
+    else if (key == "stage1.shift_feedback_split") stage1.feedback_split = number;
+    else if (key == "stage1.shift_later_split") stage1.later_split = number;
     else if (key == "stage1.slew") stage1.slew = number;
     else if (key == "stage1.tau") stage1.tau = number;
     else if (key == "stage1.dead") stage1.dead = number;

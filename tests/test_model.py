@@ -80,10 +80,11 @@ def test_static_error_passes_through_its_points():
     assert error(0.30) == pytest.approx(LEVELS["low"] - LEVELS["mid"])
 
 
-def transistor_readings(shift_first, shift_later, rail):
-    # Residues as the stage gives them with a known fixed shift and a known
-    # static error: rail times the curve above. The mid-scale run moves them by
-    # both; the full-scale run's A1 holds the same shift with far more static error.
+def transistor_readings(first, later, later_split, feedback, feedback_split, rail):
+    # Residues as the stage gives them with known fixed shifts and a known
+    # static error, rail times the curve above. Decisions alternate from
+    # d1 = +1, and each later shift and feedback shift is its base plus half
+    # its split times the decision.
     def static(y):
         return rail * error(y)
 
@@ -93,36 +94,46 @@ def transistor_readings(shift_first, shift_later, rail):
             y = ideal - static(held) + 2 * static(y)
         return y
 
-    vin = characterise.VIN_MID
-    readings = {}
-    readings["a1"] = settle(2 * vin - characterise.VRP + shift_first, characterise.VCM)
-    readings["f1_short"] = readings["a1"] + 0.5e-3
-    readings["droop"] = 0.0
-    readings["f1"] = readings["f1_short"]
-    readings["a2"] = settle(2 * readings["f1"] - characterise.VRN + shift_later, readings["f1"])
-    readings["f2"] = readings["a2"]
-    readings["a3"] = settle(2 * readings["f2"] - characterise.VRP + shift_later, readings["f2"])
-    readings["f3"] = readings["a3"]
-    readings["a4"] = settle(2 * readings["f3"] - characterise.VRN + shift_later, readings["f3"])
+    readings = {"droop": 0.0}
+    readings["a1"] = settle(2 * characterise.VIN_MID - characterise.VRP + first, characterise.VCM)
+    readings["f1"] = readings["a1"] + feedback + feedback_split / 2
+    readings["a2"] = settle(2 * readings["f1"] - characterise.VRN + later - later_split / 2, readings["f1"])
+    readings["f2"] = readings["a2"] + feedback - feedback_split / 2
+    readings["a3"] = settle(2 * readings["f2"] - characterise.VRP + later + later_split / 2, readings["f2"])
+    readings["f3"] = readings["a3"] + feedback + feedback_split / 2
+    readings["a4"] = settle(2 * readings["f3"] - characterise.VRN + later - later_split / 2, readings["f3"])
     return readings
 
 
 def test_shift_holds_no_static_error():
-    # With a rail error three times the curve, the shift must still come out
-    # as the one planted: subtracting the static error twice, or not at all,
-    # moves it by tens of microvolts.
-    readings = transistor_readings(-1.2e-3, 0.8e-3, rail=3.0)
+    # With a rail error three times the curve, the shifts must still come out
+    # as planted: subtracting the static error twice, or not at all, moves
+    # them by tens of microvolts.
+    readings = transistor_readings(-1.2e-3, -1.9e-3, 0.7e-3, 1.5e-3, -0.25e-3, rail=3.0)
 
     def tripled(y):
         return 3.0 * error(y)
 
     found = characterise.shifts(readings, 0.5, 0.5, tripled)
     assert found["shift_first"] == pytest.approx(-1.2e-3, abs=1e-7)
-    assert found["shift_later"] == pytest.approx(0.8e-3, abs=1e-7)
-    assert found["shift_last"] == pytest.approx(0.8e-3, abs=1e-7)
-    assert found["shift_feedback"] == pytest.approx(0.5e-3, abs=1e-9)
+    assert found["shift_later"] == pytest.approx(-1.9e-3, abs=1e-7)
+    assert found["shift_later_split"] == pytest.approx(0.7e-3, abs=1e-7)
+    assert found["shift_last"] == pytest.approx(-1.9e-3, abs=1e-7)
+    assert found["shift_feedback"] == pytest.approx(1.5e-3, abs=1e-9)
+    assert found["shift_feedback_split"] == pytest.approx(-0.25e-3, abs=1e-9)
     doubled = characterise.shifts(readings, 0.5, 0.5, lambda y: 2 * tripled(y))
     assert abs(doubled["shift_first"] + 1.2e-3) > 10e-6
+
+
+def test_split_takes_its_sign_from_the_decision():
+    # A later shift larger after d = +1 than after d = -1 gives a positive split, and the reverse a negative one.
+    def none(y):
+        return 0.0
+
+    positive = characterise.shifts(transistor_readings(0.0, 0.0, 0.4e-3, 0.0, 0.0, rail=0.0), 0.5, 0.5, none)
+    negative = characterise.shifts(transistor_readings(0.0, 0.0, -0.4e-3, 0.0, 0.0, rail=0.0), 0.5, 0.5, none)
+    assert positive["shift_later_split"] == pytest.approx(0.4e-3, abs=1e-9)
+    assert negative["shift_later_split"] == pytest.approx(-0.4e-3, abs=1e-9)
 
 
 def test_capacitor_ratio_reads_the_units(tmp_path):
@@ -172,12 +183,11 @@ def test_stage1_readings_find_slew_and_time_constant():
     ramp = characterise.VCM + slew * after
     tail = final - linear * np.exp(-(after - t_slew) / tau)
     out = np.where(after > 0, np.where(after < t_slew, ramp, tail), out)
-    out = np.where(time > start + characterise.PERIOD, final, out)
-    droop_start = starts["a2"] - characterise.DROOP_WINDOW
-    out = np.where((time > starts["f1"]) & (time < starts["a2"]), 0.47 - 20.0 * (time - starts["f1"]), out)
+    held = starts["f1_full"]
+    out = np.where(time > held, final - 20.0 * (time - held), out)
     found = characterise.stage1_readings(time, out, starts, stop)
     assert found["slew"] == pytest.approx(slew, rel=0.05)
     assert found["tau"] == pytest.approx(tau, rel=0.05)
     assert found["dead"] == pytest.approx(dead, abs=1e-9)
     assert found["droop"] == pytest.approx(20.0, rel=1e-3)
-    assert droop_start > starts["f1"]
+    assert stop - characterise.DROOP_WINDOW > held
