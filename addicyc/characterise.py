@@ -158,8 +158,8 @@ def sequence():
     # configuration until it samples A4, since amplifying the discharged
     # start drove ota2 to its rail, and the shared bias lines then bent OUT1
     # by 0.3 mV within a phase. Every phase of the mid-scale conversion has
-    # its normal length, since A2 after a stretched F1 read 0.8 mV from A2
-    # after a normal one.
+    # its normal length, since A2 after a stretched F1 read 0.06 to 0.15 mV
+    # from A2 after a normal one.
     mid = {3: (True, False), 5: (False, True), 7: (True, False), 9: (False, True), 10: (False, True)}
     full = {3: (True, False)}
     second = {11: (True, False), 1: (False, True), 3: (True, False)}

@@ -18,7 +18,7 @@ Stage 1 samples VIN on a split capacitor (C1a, C1b, C2 = 1, 1, 2 pF) and resolve
 
 ## Results
 
-The table comes from `signoff run signoff/addicyc.toml` as CI runs it, in a fresh clone of commit 30f1cc1 with an empty HOME, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). ota1 and s1_caps are drawn, and every bench that holds them simulates their extraction, ota1's with its parallel fingers merged. signoff writes "on the schematic" for every row whose bench holds any block on its schematic, so the view of each row is given here. The model rows come from the real-number model, whose parameters that run measured at each corner, and the logic rows from the RTL and the routed controller. Every row that is missed is in signoff/pending with its reason.
+The table comes from `signoff run signoff/addicyc.toml` as CI runs it, in a fresh clone of commit 32405b1 with an empty HOME, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). ota1 and s1_caps are drawn, and every bench that holds them simulates their extraction, ota1's with its parallel fingers merged. signoff writes "on the schematic" for every row whose bench holds any block on its schematic, so the view of each row is given here. The model rows come from the real-number model, whose parameters that run measured at each corner, and the logic rows from the RTL and the routed controller. Every row that is missed is in signoff/pending with its reason.
 
 | bench | rows | view |
 |---|---|---|
@@ -49,8 +49,8 @@ The table comes from `signoff run signoff/addicyc.toml` as CI runs it, in a fres
 | decision level against its ideal threshold, mean and 3 sigma of mismatch, inside the 62.5 mV redundancy | at least -50, at most 50 | 29.877 | mV | ss_hot, 3sigma of 30 samples | -28.498 | 29.877 | met on the schematic |
 | supply power while converting | at most 240 | 128.25 | uW | tt | 128.25 | 128.25 | met on the schematic |
 | supply current with power-down held, from a transient | at most 1 | 0.076558 | uA | tt | 0.076558 | 0.076558 | met on the schematic |
-| real-number model, full-scale sine, parameters from this corner's block benches, noise estimated from .noise | at least 56 | 59.071 | dB | ss_hot | 59.071 | 60.939 | met on the schematic |
-| the same figure against the stretch goal | at least 59 | 59.071 | dB | ss_hot | 59.071 | 60.939 | met on the schematic (stretch) |
+| real-number model, full-scale sine, parameters from this corner's block benches, noise estimated from .noise | at least 56 | 59.573 | dB | ss_hot | 59.573 | 60.712 | met on the schematic |
+| the same figure against the stretch goal | at least 59 | 59.573 | dB | ss_hot | 59.573 | 60.712 | met on the schematic (stretch) |
 | model against transistors, codes of the eight DC inputs: the noiseless model, with parameters from this run's block simulations, against the transistor codes of the same convert run | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | self-checking bench of the conversion control around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -83,14 +83,14 @@ The convert command gave these figures at each corner in the same run, with the 
 
 | corner | dc_err_lsb | wake_err_lsb | wake_code_us | power_uw | shift_lsb | transistor codes | model codes | code_diff_lsb |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 4.0069 | 128.3 | 0.22 | 729, 2, 147, 293, 438, 584, 875, 1021 | 729, 1, 146, 292, 437, 583, 875, 1020 | 1 |
-| ss_hot | 0.86 | 0.71 | 4.0070 | 117.2 | -0.63 | 729, 2, 147, 293, 438, 584, 875, 1020 | 729, 1, 146, 292, 437, 583, 875, 1020 | 1 |
-| ss_cold | 1.00 | 1.00 | 4.0070 | 76.0 | -0.45 | 729, 1, 146, 292, 437, 584, 875, 1020 | 729, 1, 146, 292, 437, 583, 875, 1021 | 1 |
-| ff_cold | 0.86 | 0.71 | 4.0068 | 133.8 | -0.19 | 729, 2, 147, 293, 438, 584, 875, 1022 | 729, 1, 146, 292, 438, 584, 875, 1021 | 1 |
+| tt | 0 | 0 | 4.0069 | 128.3 | 0.22 | 729, 2, 147, 293, 438, 584, 875, 1021 | 729, 2, 146, 293, 438, 584, 875, 1021 | 1 |
+| ss_hot | 0.86 | 0.71 | 4.0070 | 117.2 | -0.63 | 729, 2, 147, 293, 438, 584, 875, 1020 | 729, 1, 146, 292, 438, 584, 875, 1020 | 1 |
+| ss_cold | 1.00 | 1.00 | 4.0070 | 76.0 | -0.45 | 729, 1, 146, 292, 437, 584, 875, 1020 | 729, 1, 146, 292, 437, 584, 875, 1021 | 1 |
+| ff_cold | 0.86 | 0.71 | 4.0068 | 133.8 | -0.19 | 729, 2, 147, 293, 438, 584, 875, 1022 | 729, 1, 146, 293, 438, 584, 875, 1022 | 1 |
 
-The model bench gave an SNDR of 59.69, 59.07, 60.05 and 60.94 dB at tt, ss_hot, ss_cold and ff_cold (61.05, 60.52, 61.34 and 61.92 dB without noise), with an input-referred noise estimate of 67 to 97 uV from .noise. The logic bench counted no failure in 77 cases and no unknown output after reset, and the routed controller has 0.061 ns of setup slack and 0.159 ns of hold slack at the kit's slow and fast corners with 5 % derate, with no routing or antenna violation. All four planted faults were caught: the C4 unit typed short in stage 2 (model_sndr 50.9 to 51.5 dB), the decision loaded late into DOUT (2072 logic failures), the stuck start-up aid, and the C2 unit wired to C1a in the s1_caps layout.
+The model bench gave an SNDR of 60.35, 59.57, 60.34 and 60.71 dB at tt, ss_hot, ss_cold and ff_cold (61.91, 60.96, 61.51 and 61.47 dB without noise), with an input-referred noise estimate of 67 to 97 uV from .noise. The logic bench counted no failure in 77 cases and no unknown output after reset, and the routed controller has 0.061 ns of setup slack and 0.159 ns of hold slack at the kit's slow and fast corners with 5 % derate, with no routing or antenna violation. All four planted faults were caught: the C4 unit typed short in stage 2 (model_sndr 50.9 to 51.5 dB), the decision loaded late into DOUT (2072 logic failures), the stuck start-up aid, and the C2 unit wired to C1a in the s1_caps layout.
 
-Power is a limit at tt only. The same CI run gave SIGNOFF PASS for signoff/s1_caps.toml (DRC, LVS, its capacitor ratio on the extraction, and its planted layout fault caught by LVS) and for signoff/ota1.toml (DRC, LVS, and ota1_gain of 67.93 to 75.16 dB on the extraction). signoff/crossed.toml ended SIGNOFF OPEN: ota1_gain is 66.95 dB at ss_hot_bcs and 68.57 dB at ff_hot_low, and the two rail gains miss there as at ss_hot (extracted ota1, schematic bias). `.ci/run` took 35.7 min of wall time and 230.7 CPU minutes of user time on 8 cores, against a budget of 200 (ci_budget in signoff/pending). The previous CI, at commit 2507fc8 without the model, logic and flow benches, took 209 CPU minutes. The design notes give the runs at the crossed corners and on a second set of DC inputs. The other open items are listed in signoff/pending and in the design notes.
+Power is a limit at tt only. The same CI run gave SIGNOFF PASS for signoff/s1_caps.toml (DRC, LVS, its capacitor ratio on the extraction, and its planted layout fault caught by LVS) and for signoff/ota1.toml (DRC, LVS, and ota1_gain of 67.93 to 75.16 dB on the extraction). signoff/crossed.toml ended SIGNOFF OPEN: ota1_gain is 66.95 dB at ss_hot_bcs and 68.57 dB at ff_hot_low, and the two rail gains miss there as at ss_hot (extracted ota1, schematic bias). `.ci/run` took 30.6 min of wall time and 190.7 CPU minutes of user time on 8 cores. The same work at commit 30f1cc1, with one shift for every later amplification of the model, took 35.7 min and 230.7 CPU minutes, so the budget of 200 CPU minutes and 30 min is not held reliably and stays as ci_budget in signoff/pending. The design notes give the runs at the crossed corners and on a second set of DC inputs. The other open items are listed in signoff/pending and in the design notes.
 
 ## Use
 

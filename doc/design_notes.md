@@ -6,23 +6,23 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 The convert deck runs 19 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and 638 after them, on the schematic. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit 30f1cc1, `.ci/run` with an empty HOME and CI=true, on 8 cores with nothing else running) took 35.7 min of wall time and 230.7 CPU minutes of user time (1.5 of system time), as `.ci/run` prints at its end. It is the first CI with the model, logic and flow benches, the characterisation inside convert and the model and logic faults. The CI of 2507fc8 without them took 209.2 CPU minutes, and two more runs of its circuits 219.1 and 218.9, so the CPU time of one run moves by about 5 %. The budget is 200 CPU minutes, and the miss is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run in the CI of 30f1cc1, from its command line to its last file, with one ngspice thread each, beside those of the CI of 2507fc8:
+The last CI run (fresh clone of commit 32405b1, `.ci/run` with an empty HOME and CI=true, on 8 cores with nothing else running) took 30.6 min of wall time and 190.7 CPU minutes of user time (1.4 of system time), as `.ci/run` prints at its end. The run before it, at commit 30f1cc1, did the same work with one shift for every later amplification of the model and took 35.7 min and 230.7 CPU minutes, every bench 10 to 25 % slower. The CI of 2507fc8, without the model, logic and flow benches, the characterisation inside convert and the model and logic faults, took 209.2 CPU minutes, and two more runs of its circuits 219.1 and 218.9. The CPU time of the same work on this machine therefore moves by up to 20 % between runs, and the budget of 200 CPU minutes and 30 min is not held reliably. It is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run, from its command line to its last file, with one ngspice thread each:
 
-| bench | runs | minutes a run, 30f1cc1 | total | minutes a run, 2507fc8 |
-|---|---|---|---|---|
-| convert | 4 | tt 29.5, ss_hot 27.9, ss_cold 29.7, ff_cold 31.2, of which the characterisation 1.7 to 2.3 | 118.3 | 26.4 to 30.3, no characterisation |
-| settle | 4 | tt 9.0, ss_hot 8.3, ss_cold 8.9, ff_cold 9.8 | 36.0 | 8.1 to 9.5 |
-| comparator | 120 | 0.19 to 0.30, mean 0.24 | 28.9 | 0.20 to 0.34, mean 0.26 |
-| ota1 | 4 | tt 4.8, ss_hot 5.5, ss_cold 7.2, ff_cold 6.2 | 23.7 | 4.1 to 6.7 |
-| model | 4 | tt 1.65, ss_hot 1.54, ss_cold 2.03, ff_cold 1.67 | 6.9 | new |
-| flow | 1 | 3.0 (two threads) | 3.0 | new |
-| decode | 4 | 0.46 to 0.49 | 1.9 | 0.4 to 0.5 |
-| ota2 | 4 | 0.41 to 0.48 | 1.8 | 0.35 to 0.53 |
-| powerdown | 1 | 1.4 | 1.4 | 1.5 |
-| startup | 4 | 0.31 to 0.35 | 1.3 | 0.35 to 0.38 |
-| logic | 1 | 0.08 | 0.1 | new |
+| bench | runs | minutes a run, 32405b1 | total | minutes a run, 30f1cc1 | total |
+|---|---|---|---|---|---|
+| convert | 4 | tt 24.4, ss_hot 22.9, ss_cold 24.3, ff_cold 26.0, of which the characterisation 1.6 to 2.2 | 97.6 | 27.9 to 31.2, of which the characterisation 1.7 to 2.3 | 118.3 |
+| settle | 4 | tt 7.2, ss_hot 6.5, ss_cold 6.9, ff_cold 7.5 | 28.1 | 8.3 to 9.8 | 36.0 |
+| comparator | 120 | 0.13 to 0.30, mean 0.18 | 21.6 | 0.19 to 0.30, mean 0.24 | 28.9 |
+| ota1 | 4 | tt 4.3, ss_hot 4.8, ss_cold 6.4, ff_cold 5.5 | 20.9 | 4.8 to 7.2 | 23.7 |
+| model | 4 | tt 1.42, ss_hot 1.33, ss_cold 1.67, ff_cold 1.63 | 6.1 | 1.54 to 2.03 | 6.9 |
+| flow | 1 | 2.8 (two threads) | 2.8 | 3.0 | 3.0 |
+| decode | 4 | 0.35 to 0.48 | 1.6 | 0.46 to 0.49 | 1.9 |
+| ota2 | 4 | 0.27 to 0.33 | 1.2 | 0.41 to 0.48 | 1.8 |
+| powerdown | 1 | 1.2 | 1.2 | 1.4 | 1.4 |
+| startup | 4 | 0.22 to 0.24 | 0.9 | 0.31 to 0.35 | 1.3 |
+| logic | 1 | 0.08 | 0.1 | 0.08 | 0.1 |
 
-The three faults of signoff/addicyc.toml took 167 s of wall time together: the model fault reruns the model bench at four corners, the logic fault the logic bench, and the start-up fault the startup bench at four corners. signoff/crossed.toml, signoff/ota1.toml and signoff/s1_caps.toml ran before the converter's configuration in under 3 min together, with the layout fault of s1_caps. By their wall times the new benches and faults take about 26 CPU minutes: the model bench about 7, the characterisation in convert about 8, the model fault about 7, and the flow about 4 with its two threads. The whole run grew by 21.5 CPU minutes over 2507fc8 and by 11.6 over the two later runs of its circuits.
+The three faults of signoff/addicyc.toml took 175 s of wall time together: the model fault reruns the model bench at four corners, the logic fault the logic bench, and the start-up fault the startup bench at four corners. signoff/crossed.toml, signoff/ota1.toml and signoff/s1_caps.toml ran before the converter's configuration in under 3 min together, with the layout fault of s1_caps. By their wall times in the run of 30f1cc1 the new benches and faults take about 26 CPU minutes: the model bench about 7, the characterisation in convert about 8, the model fault about 7, and the flow about 4 with its two threads.
 
 
 
@@ -434,7 +434,7 @@ The bench's first form took about 1.5 min a corner, since each AC run repeated a
 ## Model
 
 ### What the model holds
-model/addicyc_model.sv is a real-number model of the analog core around the real controller, adc_ctrl. Each stage is one module, residue_stage, driven by the controller's phase outputs. It samples VIN at the end of its sampling phase and decides on the held sample with the ladder's taps. Each amplification gives OUT = (1 + C1/C2) v - (C1a Va + C1b Vb)/C2 plus the phase's fixed shift and the OTA's static error, then slews and settles with the measured time constant over the phase. Each feedback phase adds its own shift and the hold droop, and the comparators decide on the held residue. The static error is the input that holds OUT at a level, less its value at mid-scale, as a parabola through the DC points at 0.30 V, VCM and 0.80 V. An amplification after a feedback phase takes (1 + C1/C2) times the error at its new level, less the error at the level it was held at, which is what charge conservation at X gives. A behavioural copy of the phase driver's clock gate and power-down synchroniser releases the controller at the second gated edge, as the transistors do. The noise is a seeded Gaussian on each sample and each amplification.
+model/addicyc_model.sv is a real-number model of the analog core around the real controller, adc_ctrl. Each stage is one module, residue_stage, driven by the controller's phase outputs. It samples VIN at the end of its sampling phase and decides on the held sample with the ladder's taps. Each amplification gives OUT = (1 + C1/C2) v - (C1a Va + C1b Vb)/C2 plus the phase's fixed shift and the OTA's static error, then slews and settles with the measured time constant over the phase. Each feedback phase adds its own shift and the hold droop, and the comparators decide on the held residue. The shift of a later amplification, and of the feedback phase after it, is a base plus half a split times the decision d = hi - lo, the split being the shift after d = +1 less that after d = -1. The static error is the input that holds OUT at a level, less its value at mid-scale, as a parabola through the DC points at 0.30 V, VCM and 0.80 V. An amplification after a feedback phase takes (1 + C1/C2) times the error at its new level, less the error at the level it was held at, which is what charge conservation at X gives. A behavioural copy of the phase driver's clock gate and power-down synchroniser releases the controller at the second gated edge, as the transistors do. The noise is a seeded Gaussian on each sample and each amplification.
 
 ### Where each parameter comes from
 The model bench (`python3 -m addicyc.model`, a command bench) and the convert command run the same characterisation at each corner through the corner's header and netlist. Nothing is read from another bench's files.
@@ -444,13 +444,13 @@ The model bench (`python3 -m addicyc.model`, a command bench) and the convert co
 | C1a/C2, C1b/C2 of each stage | none | areas of the cap_cmim units in the netlist the run simulates |
 | static errors of ota1 and ota2 at 0.30 V, VCM, 0.80 V | benches/model_dc.sp | both OTAs on one bias, each inverting input servoed so that OUT sits at the level, operating point |
 | ladder taps, VRP and VRN at the pins | benches/model_dc.sp | the ladder on the 100 Ohm reference sources, operating point |
-| fixed shifts of A1, each feedback phase, A2 and A3, and A4 | benches/model_stage1.sp | one conversion of VCM + Vref/3, whose residues stay within 83 mV of VCM, read just before each edge |
-| hold droop | benches/model_stage1.sp | F1 stretched to 1 us, line through its last 0.5 us |
-| slew rate, time constant, dead time | benches/model_stage1.sp | a full-scale A1 after the first conversion |
+| fixed shifts of A1, of the feedback phases after d = +1 (F1, F3) and d = -1 (F2), of A2 (d = -1) and A3 (d = +1), and of A4 | benches/model_stage1.sp | one conversion of VCM + Vref/3, whose residues stay within 83 mV of VCM and whose decisions alternate, every phase of normal length, read just before each edge |
+| hold droop | benches/model_stage1.sp | the full-scale F1 stretched to 1 us, line through its last 0.5 us |
+| slew rate, time constant, dead time | benches/model_stage1.sp | the full-scale A1 after the first conversion |
 | noise of the sample and of each amplification | benches/model_noise.sp | .noise of ota1 with its bias and s1_caps in the sampling loop (C2's bottom plate against X) and in the amplification loop (OUT), 10 kHz to 10 GHz, no KLU |
 | rppd noise check | benches/model_noise.sp | one ladder segment's output noise over the thermal noise of the resistance that the same analysis gives; the bench stops outside 0.8 to 1.25 |
 
-The stage-1 deck holds the bias, ota1, ota2, s1_caps, s2_caps, the ladder and both stages' switch drivers (drive). The drivers' inputs are ideal edges from the conversion sequence at the phase driver's typical timing (controller outputs 0.5 ns after the edge, strobe at 1.2 ns, gap of 6 ns), and the reference gates follow the decisions that the input gives. It runs 3.7 us in about 1.5 min a corner on one thread. Each shift is what the deck gave less the ideal residue and the static error that the model adds at that level, so the static error enters the model once (finding 10 of the review of the corners work). tests/test_model.py plants a shift and a rail error three times the measured one, and checks that the shift comes back unchanged and that a double subtraction moves it by more than 10 uV.
+The stage-1 deck holds the bias, ota1, ota2, s1_caps, s2_caps, the ladder and both stages' switch drivers (drive). The drivers' inputs are ideal edges from the conversion sequence at the phase driver's typical timing (controller outputs 0.5 ns after the edge, strobe at 1.2 ns, gap of 6 ns), and the reference gates follow the decisions that the input gives. It runs 3.9 us in about 1.5 min a corner on one thread. Each shift is what the deck gave less the ideal residue and the static error that the model adds at that level, so the static error enters the model once (finding 10 of the review of the corners work). tests/test_model.py plants a shift and a rail error three times the measured one, and checks that the shift comes back unchanged and that a double subtraction moves it by more than 10 uV.
 
 Stage 2 is characterised at DC only. Its offset enters each later amplification as (C1/C2) times its mid-scale error, as in stage 1, and its noise is four times stage 1's, since its capacitors are a sixteenth.
 
@@ -461,37 +461,41 @@ Against the settle bench's full-scale A1 (CI of 2507fc8), the deck first read OU
 - Stage 2 started from discharged nodes and amplified them with fixed references, so ota2 sat at 1.04 V. Its rail current moved the shared cascode lines (vbcn 0.486 to 0.490 V over the second half of the phase) and bent OUT1 down by 0.3 mV from 100 ns on. Stage 2 now holds in its feedback configuration until it samples A4, and then resolves its input as stage 1 did.
 - The ladder draws 2.7 uA through the 100 Ohm reference sources, so the references at the pins are 0.26 mV inside 0.80 and 0.30 V. Without the ladder in the deck, the A1 residue 2 VIN - VRP read 0.3 mV low at every corner. The ladder is now in the deck, and the DC deck gives the model the pin levels.
 
-With both fixes the deck's full-scale A1 is 68, 38 and 83 uV below the settle bench's at tt, ss_hot and ff_cold at the end of the phase. The shifts of the later phases depend on the level. Taking the settle bench's own residues as the held values, the model's A2, A3 and A4 at full scale are 0.37 to 0.70 mV below that bench's, while its A1 and F1 are 0.1 to 0.6 mV above. The shifts come from the mid-scale run, as the review asks, so this stays in the model as a level-dependent error of about 0.5 LSB at the input.
+With both fixes the deck's full-scale A1 is 68, 38 and 83 uV below the settle bench's at tt, ss_hot and ff_cold at the end of the phase.
 
+### A shift that depends on the decision
+The first model took one shift for every later amplification, the mean of A2 and A3, with F1 stretched to 1 us for the droop. Taking the settle bench's own residues as the held values, its A2, A3 and A4 at full scale came out 0.37 to 0.70 mV below that bench's, and the convert codes of the model one code low on most inputs (CI of 30f1cc1). The stage-1 run itself showed why. At tt A2 (d = -1, after the stretched F1) shifted by -2302 uV, A3 (d = +1) by -1536 uV and A4 (d = -1) by -2151 uV, and the feedback phase after d = -1 by 1716 uV against 1470 uV after d = +1. Every full-scale residue of the settle bench follows d = +1, and there the later shifts were about -1.42 mV, close to A3's. The shift depends on the decision, and A2 after a stretched F1 read 0.06 to 0.15 mV further from A3 than A2 after a normal F1 does.
+
+The mid-scale conversion now runs every phase at its normal length, and the droop comes from a stretched F1 after the full-scale A1. The later amplifications take a base and a split from A2 and A3, the feedback phases from F2 against F1 and F3, and A4 its own base with the same split. A decision of 0 takes the base. A1 keeps one shift, measured with d = +1. A characterisation at each corner outside CI (the same decks, signoff's header and netlist, commit 32405b1) gave splits of +675, +409, +743 and +672 uV for the later amplifications at tt, ss_hot, ss_cold and ff_cold, and -252, -68, -18 and -101 uV for the feedback phases. On the inputs of the CI of 30f1cc1 and of the second input set below, the model's codes then moved up to -0.38 to +0.12 codes from the transistors' on average (from about -0.75), with 1 LSB still the largest difference.
 ### Agreement on the second input set
-Before the convert bench became a command, `make convert-edges` ran the second set of DC inputs (tests/cases/convert_edges.sp: the wake-up input at code 384, then codes 1, 383, 511, 639, 640, 1000 and 1022) through the command at every corner, one run a corner with the characterisation first. Every run went through, and the model's codes lie within 1 LSB of the transistors' at every corner (extracted core, schematic elsewhere, model noiseless):
+Before the convert bench became a command, `make convert-edges` ran the second set of DC inputs (tests/cases/convert_edges.sp: the wake-up input at code 384, then codes 1, 383, 511, 639, 640, 1000 and 1022) through the command at every corner, one run a corner with the characterisation first. Every run went through. The first model's codes lay within 1 LSB of the transistors' at every corner, one code low on most inputs. The model with the decision-dependent shifts, characterised again at each corner outside CI and run on the same inputs, reads (extracted core, schematic elsewhere, model noiseless):
 
-| corner | transistor codes | model codes | dc_err_lsb, wake_err_lsb, code_diff_lsb |
-|---|---|---|---|
-| tt | 384, 1, 383, 511, 639, 640, 1000, 1022 | 383, 0, 382, 510, 638, 640, 999, 1021 | 0, 0, 1 |
-| ss_hot | 384, 1, 383, 511, 639, 640, 1000, 1021 | 384, 0, 382, 510, 638, 640, 999, 1021 | 0.98, 0.38, 1 |
-| ss_cold | 383, 0, 382, 511, 639, 640, 1000, 1021 | 383, 0, 382, 510, 638, 640, 1000, 1022 | 1.00, 0, 1 |
-| ff_cold | 384, 1, 383, 511, 639, 640, 1001, 1023 | 384, 0, 382, 511, 639, 640, 1000, 1022 | 0.63, 0.38, 1 |
+| corner | transistor codes | first model | decision-dependent shifts | dc_err_lsb, wake_err_lsb |
+|---|---|---|---|---|
+| tt | 384, 1, 383, 511, 639, 640, 1000, 1022 | 383, 0, 382, 510, 638, 640, 999, 1021 | 384, 1, 383, 511, 639, 640, 1000, 1022 | 0, 0 |
+| ss_hot | 384, 1, 383, 511, 639, 640, 1000, 1021 | 384, 0, 382, 510, 638, 640, 999, 1021 | 384, 0, 382, 511, 639, 640, 1000, 1021 | 0.98, 0.38 |
+| ss_cold | 383, 0, 382, 511, 639, 640, 1000, 1021 | 383, 0, 382, 510, 638, 640, 1000, 1022 | 383, 0, 382, 510, 639, 639, 1000, 1022 | 1.00, 0 |
+| ff_cold | 384, 1, 383, 511, 639, 640, 1001, 1023 | 384, 0, 382, 511, 639, 640, 1000, 1022 | 384, 0, 383, 511, 639, 640, 1001, 1023 | 0.63, 0.38 |
 
-The model reads one code low on most inputs. That is the level-dependent shift above. The shifts come from residues near mid-scale, where each feedback phase moves C1's bottom plates by about 0.3 V from the references, and the model applies them to residues of every level. We have not separated the cause further. The agreement row holds at 1 LSB with no margin left.
+The agreement row holds at 1 LSB on both input sets, now with the model's codes spread on both sides of the transistors'.
 
 ### Model SNDR
-The model bench runs the model on a coherent 2048-point full-scale sine (211 cycles, amplitude 0.25 V less half an LSB, not recentred for the fixed shift) with noise seed 1, and once without noise. The noise is an estimate from .noise, and the input-referred figure beside it weights each amplification's noise by the gain ahead of it. CI of 30f1cc1, parameters from each corner's own decks (extracted core, the rest on their schematics):
+The model bench runs the model on a coherent 2048-point full-scale sine (211 cycles, amplitude 0.25 V less half an LSB, not recentred for the fixed shift) with noise seed 1, and once without noise. The noise is an estimate from .noise, and the input-referred figure beside it weights each amplification's noise by the gain ahead of it. CI of 32405b1, parameters from each corner's own decks (extracted core, the rest on their schematics):
 
-| corner | sndr_db | noiseless | input noise estimate (uV) | sample, amplification noise (uV) | shift of A1, F, later A, A4 (uV) | time constant (ns) | droop (uV/us) |
-|---|---|---|---|---|---|---|---|
-| tt | 59.69 | 61.05 | 91.0 | 63.2, 106.9 | -1420, +1471, -1919, -2151 | 24.3 | 21.7 |
-| ss_hot | 59.07 | 60.52 | 97.2 | 67.5, 114.3 | -1369, +1170, -1249, -1363 | 19.1 | 35.3 |
-| ss_cold | 60.05 | 61.34 | 88.8 | 54.2, 116.2 | -1304, +1191, -1549, -1716 | 17.7 | -0.5 |
-| ff_cold | 60.94 | 61.92 | 67.1 | 57.2, 53.7 | -1601, +2294, -3000, -3253 | 15.9 | 173.0 |
+| corner | sndr_db | noiseless | input noise estimate (uV) | sample, amplification noise (uV) | shift of A1, F, later A, A4 at d = 0 (uV) | split of F, later A (uV) | time constant (ns) | droop (uV/us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 60.35 | 61.91 | 91.0 | 63.2, 106.9 | -1420, +1598, -1874, -1813 | -252, +675 | 24.3 | 21.7 |
+| ss_hot | 59.57 | 60.96 | 97.2 | 67.5, 114.3 | -1369, +1206, -1219, -1159 | -68, +409 | 19.1 | 35.1 |
+| ss_cold | 60.34 | 61.51 | 88.8 | 54.2, 116.2 | -1304, +1207, -1492, -1344 | -18, +743 | 17.3 | -0.8 |
+| ff_cold | 60.71 | 61.47 | 67.1 | 57.2, 53.7 | -1601, +2346, -2927, -2918 | -101, +672 | 15.5 | 173.1 |
 
-Every corner meets the 56 dB row, and the 59 dB stretch as well, ss_hot by 0.07 dB. The estimate of the review of the corners work, 57.6 dB at ss_hot with 124 uV of noise, assumed more noise than .noise gives. The time constant is that of the tail after the A1 overshoot, so it describes the last few millivolts only. The droop at ff_cold matches the settle bench's F1 droop (-173 uV/us), and rppd gave its thermal noise at every corner (ratio 1.000).
+Every corner meets the 56 dB row, and the 59 dB stretch as well, ss_hot by 0.57 dB. The first model, with one shift for every later amplification (CI of 30f1cc1), gave 59.69, 59.07, 60.05 and 60.94 dB. The estimate of the review of the corners work, 57.6 dB at ss_hot with 124 uV of noise, assumed more noise than .noise gives. The time constant is that of the tail after the A1 overshoot, so it describes the last few millivolts only. The droop at ff_cold matches the settle bench's F1 droop (-173 uV/us), and rppd gave its thermal noise at every corner (ratio 1.000).
 
 ### Linearity of the model
-`make model-ramp` runs the model bench at tt and then the noiseless model on a slow ramp of eight inputs a code, from VRN - 1 LSB to VRP + 1 LSB (8208 conversions). DNL is each inner code's count over the mean, less 1, and INL its running sum with the line through the first and last transitions removed, so both are resolved to 1/8 LSB. With the model and decks of commit 30f1cc1 it gave DNL from -0.25 to +0.125 LSB, INL within plus and minus 0.375 LSB, and no missing code. The largest DNL sits at the stage-1 decision boundaries (codes 383 and 639 in a slow-hot run). doc/model_linearity.png is drawn from this ramp.
+`make model-ramp` runs the model bench at tt and then the noiseless model on a slow ramp of eight inputs a code, from VRN - 1 LSB to VRP + 1 LSB (8208 conversions). DNL is each inner code's count over the mean, less 1, and INL its running sum with the line through the first and last transitions removed, so both are resolved to 1/8 LSB. With the model and decks of commit 32405b1 it gave DNL from -0.125 to +0.125 LSB, INL from -0.27 to +0.27 LSB, and no missing code. The first model, with one shift for every later amplification (commit 30f1cc1), gave DNL from -0.25 to +0.125 LSB and INL within plus and minus 0.375 LSB. doc/model_linearity.png is drawn from the ramp of 32405b1.
 
 ### The planted model fault
-tests/faults/c4_unit_typo.patch types the length of one C4 unit in stage 2 as 4.565 um in place of 6.455 um. C4 is then 15 % short and stage 2 amplifies by 2.17 in place of 2. s2_caps stays a schematic, and the model bench reads its capacitor ratio from the netlist it simulates. Before choosing it we ran the model on the ss_hot parameters with stage 2's C4 cut: 56.6 dB with 90 % of one unit, 53.4 dB with 80 % and 50.6 dB with 70 %, against 58.8 dB unpatched. Halving ota1's gain would leave about 57 dB at ss_hot by estimate, above the limit, while a gain error of a later stage, which redundancy does not absorb, shows at once. In a patched copy the model bench gave 51.35 dB at tt (`signoff sim`, noiseless 51.41 dB).
+tests/faults/c4_unit_typo.patch types the length of one C4 unit in stage 2 as 4.565 um in place of 6.455 um. C4 is then 15 % short and stage 2 amplifies by 2.17 in place of 2. s2_caps stays a schematic, and the model bench reads its capacitor ratio from the netlist it simulates. Before choosing it we ran the model on the ss_hot parameters with stage 2's C4 cut: 56.6 dB with 90 % of one unit, 53.4 dB with 80 % and 50.6 dB with 70 %, against 58.8 dB unpatched. Halving ota1's gain would leave about 57 dB at ss_hot by estimate, above the limit, while a gain error of a later stage, which redundancy does not absorb, shows at once. In a patched copy the model bench gave 51.35 dB at tt (`signoff sim`, noiseless 51.41 dB), and in the CI of 32405b1 the [[fault]] gave 50.92 to 51.48 dB at the four corners.
 
 ## Controller and logic
 
