@@ -1,10 +1,10 @@
 import argparse
 import csv
-import math
 import sys
 import tomllib
 from pathlib import Path
 
+from addicyc import reading
 from addicyc.reading import MeasurementError
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -127,12 +127,7 @@ def read_values(path, rows, corner_names):
             raise MeasurementError(f"{path}:{number} gives the unknown corner {corner!r}")
         if corner not in row["corners"]:
             raise MeasurementError(f"{path}:{number} gives {name} at {corner}, a corner the row is not held at")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number} has the value {text!r}, not a number")
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number} has the value {text!r}")
+        value = reading.finite_number(text, f"{path}:{number}")
         if unit != row["unit"]:
             raise MeasurementError(f"{path}:{number} gives {name} in {unit!r}, the specification in {row['unit']!r}")
         if not netlist:

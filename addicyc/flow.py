@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import sys
@@ -44,7 +43,7 @@ def read_timing(path):
                 raise MeasurementError(f"{where}: slack line does not parse or has no corner")
             if match[1] in slacks[corner]:
                 raise MeasurementError(f"{where}: second {match[1]} slack at corner {corner}")
-            slacks[corner][match[1]] = parse_number(match[2], where)
+            slacks[corner][match[1]] = reading.finite_number(match[2], where)
         elif any(line.startswith(f"{name} violation count") for name in COUNTS):
             match = COUNT_LINE.fullmatch(line)
             if not match or not match[2].isdigit() or match[1] in counts:
@@ -62,14 +61,6 @@ def read_timing(path):
     return slacks, counts
 
 
-def parse_number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"{where}: {text!r} is not a number")
-    if not math.isfinite(value):
-        raise MeasurementError(f"{where}: {text!r} is not finite")
-    return value
 
 
 def read_route_violations(path):

@@ -30,6 +30,16 @@ def main(name, arguments, files, measure):
     return 0
 
 
+def finite_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{where}: {text!r} is not a number")
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where}: {text!r} is not finite")
+    return value
+
+
 def is_number(text):
     try:
         float(text)

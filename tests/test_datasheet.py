@@ -132,7 +132,7 @@ def test_missing_value_allowed_is_not_measured(tmp_path, page):
     ("gain,tt,71.6,dB", "has 4 fields"),
     ("gain,tt,71.6,dB,schematic,extra", "has 6 fields"),
     ("gain,tt,seventy,dB,schematic", "not a number"),
-    ("gain,tt,nan,dB,schematic", "the value 'nan'"),
+    ("gain,tt,nan,dB,schematic", "'nan' is not finite"),
     ("gains,tt,71.6,dB,schematic", "lacks"),
     ("gain,hot,71.6,dB,schematic", "unknown corner"),
     ("power,ss_hot,120,uW,schematic", "not held at"),
