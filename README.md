@@ -118,7 +118,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | layout/ | KLayout scripts that draw s1_caps and ota1 from the kit's PCells with shared drawing helpers (`make layout`), the merge of ota1's extracted fingers, and the pictures (`make layout-picture`) |
 | benches/ | ngspice decks, one a bench, the model bench's characterisation decks, and the Icarus testbenches of the model and the logic |
 | addicyc/ | the error budget (`python3 -m addicyc.budget`), the readings of the convert, settle and ota1 benches (`addicyc.convert`, `addicyc.settle`, `addicyc.loop`), the command benches (`addicyc.convert_bench`, `addicyc.model`, `addicyc.logic`) with the characterisation they share (`addicyc.characterise`), the flow's report reader (`addicyc.flow`), the model's linearity (`addicyc.linearity`) and the datasheet's table (`addicyc.datasheet`) |
-| tests/ | pytest tests of the Python code and of the make targets, the second set of convert inputs in tests/cases/, and the planted faults in tests/faults/ |
+| tests/ | pytest tests of the Python code and of the make targets, the test inputs in tests/cases/ (the second set of convert inputs, flow reports and datasheet tables), and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (the converter's, s1_caps's and ota1's of kind analog, and crossed.toml for the rows held at two crossed corners), the copy of the locked limits, and the pending list |
 | sweeps/ | crossed.toml, the configuration of `make crossed-sweep`, outside CI |
 | doc/ | the datasheet, design notes, the design review table, the plot script and its PNGs, and the pictures of the s1_caps and ota1 layouts |
