@@ -6,7 +6,7 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 The convert deck runs 19 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and 638 after them, on the schematic. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit 32405b1, `.ci/run` with an empty HOME and CI=true, on 8 cores with nothing else running) took 30.6 min of wall time and 190.7 CPU minutes of user time (1.4 of system time), as `.ci/run` prints at its end. The run before it, at commit 30f1cc1, did the same work with one shift for every later amplification of the model and took 35.7 min and 230.7 CPU minutes, every bench 10 to 25 % slower. The CI of 2507fc8, without the model, logic and flow benches, the characterisation inside convert and the model and logic faults, took 209.2 CPU minutes, and two more runs of its circuits 219.1 and 218.9. The CPU time of the same work on this machine therefore moves by up to 20 % between runs, and the budget of 200 CPU minutes and 30 min is not held reliably. It is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run, from its command line to its last file, with one ngspice thread each:
+The last CI run (fresh clone of commit 32405b1, `.ci/run` with an empty HOME and CI=true, on 8 cores with nothing else running) took 30.6 min of wall time and 190.7 CPU minutes of user time (1.4 of system time), as `.ci/run` prints at its end. A run at commit 27efa64, whose circuits, benches and models are those of 32405b1 (later commits changed documents and a shared number reader), gave identical figures in 31.1 min and 201.1 CPU minutes. The run at commit 30f1cc1 did the same work with one shift for every later amplification of the model and took 35.7 min and 230.7 CPU minutes, every bench 10 to 25 % slower. The CI of 2507fc8, without the model, logic and flow benches, the characterisation inside convert and the model and logic faults, took 209.2 CPU minutes, and two more runs of its circuits 219.1 and 218.9. The CPU time of the same work on this machine therefore moves by up to 20 % between runs, and the budget of 200 CPU minutes and 30 min is not held reliably. It is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run, from its command line to its last file, with one ngspice thread each:
 
 | bench | runs | minutes a run, 32405b1 | total | minutes a run, 30f1cc1 | total |
 |---|---|---|---|---|---|
