@@ -1,4 +1,3 @@
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -100,18 +99,8 @@ def measure(params_path, folder, per_code=PER_CODE):
 
 
 def main(arguments=None):
-    arguments = sys.argv[1:] if arguments is None else arguments
-    if len(arguments) != 2:
-        print("linearity: give PARAMS_FILE OUT_FOLDER", file=sys.stderr)
-        return 2
-    try:
-        results = measure(*arguments)
-    except MeasurementError as error:
-        print(f"linearity: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value if isinstance(value, int) else format(value, '.4f')}")
-    return 0
+    # PARAMS_FILE OUT_FOLDER, or a model bench's run folder as $SIGNOFF_DIR.
+    return reading.main("linearity", arguments, ["sine.params", "linearity"], measure)
 
 
 if __name__ == "__main__":

@@ -226,6 +226,8 @@ module logic_tb;
   // phase before its strobe to the middle of the phase after the edge at
   // which the decision was used, which covers the strobe, the decode's use
   // of the pair and the controller's capture.
+  // Each stage has its own queues and its own process, because Icarus holds
+  // no array of queues and a force names its net statically.
   real force_start1 [$], force_stop1 [$], force_start2 [$], force_stop2 [$];
 
   initial forever begin
