@@ -509,6 +509,12 @@ benches/logic_tb.sv runs adc_ctrl inside the noiseless real-number model with id
 
 tests/faults/late_decision.patch loads d10 and the corrected code into DOUT one phase late, while DVALID still rises at the end of phase 9, so DOUT holds its earlier value while DVALID is high. A decision captured one phase late in d1 to d9 is harmless, since the comparators hold their outputs until their next strobe two phases later, and moving d2's capture gave only 18 failures inside the forced windows. The patched copy gives 2072 failures.
 
+### Failures met in the model and the logic bench
+- The model read its parameter file through a `case` on a string, which Icarus 13 compiled and then stopped on at run time with "%cmp/u operand width mismatch". The reader is an if-else chain of string comparisons.
+- The model's sample, amplification and feedback blocks ran once at reset, because the controller's outputs going from X to 0 count as a negative edge. Each block now acts only on an edge that ends a phase it saw begin, and model_tb counts sampling edges the same way. Before that the wake-up code came out one input late.
+- In the logic bench, a helper that tells which inputs lie inside the redundancy window took a low decision as +1 through a subtraction of two 1-bit values. The check that each forced case moved a code caught it, and the helper uses explicit branches.
+- `fork ... join_none` inside an automatic task shares its variables between calls in Icarus, so overlapping force windows overwrote each other. The bench queues the windows and serves them from one process a stage.
+
 ## Flow
 
 flow/run.sh runs the kit's stock OpenROAD flow for ihp-sg13g2 on adc_ctrl with CORNERS = slow fast, then loads the routed layout with the flow's own extraction and reports each corner alone. addicyc/flow.py reads those reports and prints setup_slack_ns, hold_slack_ns and violations, which signoff reads as the flow bench's figures, and fails on a missing corner, report or line. The core is square at 35 % utilisation (155 um a side), with the pins on the top and bottom edges. The SDC sets 5 % derate early and late on cells and nets, and holds every output's clock-to-output, tree latency included, under the phase driver's strobe delay of 0.89 ns at ff_cold: each output has an output delay of the period less 0.89 ns against clk, with a 10 fF load. The inputs hi1, lo1, hi2, lo2, en and rst_n arrive half a period late at most, from sg13g2_buf_2.
