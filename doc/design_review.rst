@@ -187,3 +187,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - medium
      - Fixed. The shifts come from a stage-1 run of VIN = VCM + Vref/3, whose residues stay within 83 mV of VCM, each less the ideal residue and the static error that the model adds at that level. The full-scale run gives only the slew rate, the time constant and the dead time.
      - model and convert at every corner; tests/test_model.py plants a shift and a rail error three times the measured one and fails if the shift does not come back, or if the static error is taken out twice.
+   * - 36
+     - The datasheet claimed start-up after any supply ramp and omitted adc_ctrl's output timing.
+     - medium
+     - Fixed. The datasheet and bias_ramp_startup name the 10 us ramp. The datasheet bounds adc_ctrl's outputs by the strobe delay.
+     - startup (bias_ramp_startup), flow (logic_setup_slack).

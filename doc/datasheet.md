@@ -45,6 +45,8 @@ The analog top (subcircuit addicyc in ip/addicyc.spice) has the ports VDD, VSS, 
 | s1_samp, s1_amp, s1_fb, s1_top, s1_bot, s1_cmp | same names | to the phase driver, stage 1 |
 | s2_samp, s2_amp, s2_fb, s2_top, s2_bot, s2_cmp | same names | to the phase driver, stage 2 |
 
+Every output of adc_ctrl, clock tree included, must settle within the phase driver's strobe delay after the rising edge of gclk (0.89 ns at ff_cold), as the flow's constraints hold it at the slow and fast corners. A later output lets the phase driver strobe the comparators again at the end of a decision phase, and a decision can be lost.
+
 ## Operating conditions
 
 We simulated the IP under the conditions below and under no others.
@@ -94,7 +96,7 @@ DOUT and DVALID are registered on the gated clock and change together shortly af
 
 ### Power-down and wake-up
 
-While PD is high, the bias and the ladder are off, the phase driver's clock gate holds the internal clock low and adc_ctrl is held in reset. The clock gate follows PD only while CLK is low, so neither a release nor a power-down makes a short clock pulse. After PD falls, a synchroniser of three latches releases adc_ctrl at the second gated clock edge, and adc_ctrl samples at its fourth edge. The first sample is therefore taken 0.83 to 1.0 us after the release, whatever its phase to CLK, and its code is out by 4.2 us. The bias must settle from discharged nodes within 0.5 us of the release, ahead of that sample's tracking (row bias_startup), and within 0.5 us of a supply ramp with PD already low (row bias_ramp_startup).
+While PD is high, the bias and the ladder are off, the phase driver's clock gate holds the internal clock low and adc_ctrl is held in reset. The clock gate follows PD only while CLK is low, so neither a release nor a power-down makes a short clock pulse. After PD falls, a synchroniser of three latches releases adc_ctrl at the second gated clock edge, and adc_ctrl samples at its fourth edge. The first sample is therefore taken 0.83 to 1.0 us after the release, whatever its phase to CLK, and its code is out by 4.2 us. The bias must settle from discharged nodes within 0.5 us of the release, ahead of that sample's tracking (row bias_startup), and within 0.5 us after VDD reaches 95 % of a 10 us supply ramp with PD already low (row bias_ramp_startup). After a supply ramp of 1 us or faster it settles later than 0.5 us at ss_hot.
 
 ### Enable
 
