@@ -90,7 +90,7 @@ The convert command gave these figures at each corner in the same run, with the 
 
 The model bench gave an SNDR of 60.35, 59.57, 60.34 and 60.71 dB at tt, ss_hot, ss_cold and ff_cold (61.91, 60.96, 61.51 and 61.47 dB without noise), with an input-referred noise estimate of 67 to 97 uV from .noise. The logic bench counted no failure in 77 cases and no unknown output after reset, and the routed controller has 0.061 ns of setup slack and 0.159 ns of hold slack at the kit's slow and fast corners with 5 % derate, with no routing or antenna violation. All four planted faults were caught: the C4 unit typed short in stage 2 (model_sndr 50.9 to 51.5 dB), the decision loaded late into DOUT (2072 logic failures), the stuck start-up aid, and the C2 unit wired to C1a in the s1_caps layout.
 
-Power is a limit at tt only. The same CI run gave SIGNOFF PASS for signoff/s1_caps.toml (DRC, LVS, its capacitor ratio on the extraction, and its planted layout fault caught by LVS) and for signoff/ota1.toml (DRC, LVS, and ota1_gain of 67.93 to 75.16 dB on the extraction). signoff/crossed.toml ended SIGNOFF OPEN: ota1_gain is 66.95 dB at ss_hot_bcs and 68.57 dB at ff_hot_low, and the two rail gains miss there as at ss_hot (extracted ota1, schematic bias). `.ci/run` took 17.7 min of wall time and 112.5 CPU minutes of user time on 8 cores. Runs at commits 6f45e16, 32405b1 and 27efa64, whose circuits, benches and models are those of 7d92dfc, gave the same figures in 30.3, 30.6 and 31.1 min and 193.4, 190.7 and 201.1 CPU minutes, and the same work at commit 30f1cc1, with one shift for every later amplification of the model, took 35.7 min and 230.7 CPU minutes. The budget of 200 CPU minutes and 30 min is therefore not held reliably and stays as ci_budget in signoff/pending. The design notes give the runs at the crossed corners and on a second set of DC inputs. The other open items are listed in signoff/pending and in the design notes.
+Power is a limit at tt only. The same CI run gave SIGNOFF PASS for signoff/s1_caps.toml (DRC, LVS, its capacitor ratio on the extraction, and its planted layout fault caught by LVS) and for signoff/ota1.toml (DRC, LVS, and ota1_gain of 67.93 to 75.16 dB on the extraction). signoff/crossed.toml ended SIGNOFF OPEN: ota1_gain is 66.95 dB at ss_hot_bcs and 68.57 dB at ff_hot_low, and the two rail gains miss there as at ss_hot (extracted ota1, schematic bias). `.ci/run` took 17.7 min of wall time and 112.5 CPU minutes of user time on 8 cores. The same work took 201.1 CPU minutes in the CI of 27efa64 (design notes, "Run time"), so the budget of 200 CPU minutes and 30 min is not held reliably and stays as ci_budget in signoff/pending. The design notes give the runs at the crossed corners and on a second set of DC inputs. The other open items are listed in signoff/pending and in the design notes.
 
 ## Use
 

@@ -6,7 +6,7 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 The convert deck runs 19 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and 638 after them, on the schematic. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit 7d92dfc, `.ci/run` with an empty HOME and CI=true, on 8 cores with nothing else running) took 17.7 min of wall time and 112.5 CPU minutes of user time (0.5 of system time), as `.ci/run` prints at its end, with every bench taking 33 to 54 % less time than in the run of 6f45e16 before it. The run of 6f45e16 took 30.3 min and 193.4 CPU minutes (1.4 of system time). The circuits, benches and models of both are those of commit 32405b1, whose run gave identical figures in 30.6 min and 190.7 CPU minutes, and a run at 27efa64 gave them again in 31.1 min and 201.1 CPU minutes. The run at commit 30f1cc1 did the same work with one shift for every later amplification of the model and took 35.7 min and 230.7 CPU minutes, every bench 10 to 25 % slower. The CI of 2507fc8, without the model, logic and flow benches, the characterisation inside convert and the model and logic faults, took 209.2 CPU minutes, and two more runs of its circuits 219.1 and 218.9. The CPU time of the same work on this machine therefore moved by up to 20 % between the earlier runs and was 42 % lower at 7d92dfc, and the budget of 200 CPU minutes and 30 min is not held reliably. It is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run, from its command line to its last file, with one ngspice thread each:
+The last CI run (fresh clone of commit 7d92dfc, `.ci/run` with an empty HOME and CI=true, on 8 cores with nothing else running) took 17.7 min of wall time and 112.5 CPU minutes of user time (0.5 of system time, as `.ci/run` prints at its end), with every bench taking 33 to 54 % less time than in the run of 6f45e16 before it. The run of 6f45e16 took 30.3 min and 193.4 CPU minutes (1.4 of system time). The circuits, benches and models of both are those of commit 32405b1, whose run gave identical figures in 30.6 min and 190.7 CPU minutes, and a run at 27efa64 gave them again in 31.1 min and 201.1 CPU minutes. The run at commit 30f1cc1 did the same work with one shift for every later amplification of the model and took 35.7 min and 230.7 CPU minutes, every bench 10 to 25 % slower. The CI of 2507fc8, without the model, logic and flow benches, the characterisation inside convert and the model and logic faults, took 209.2 CPU minutes, and two more runs of its circuits 219.1 and 218.9. The CPU time of the same work on this machine therefore moved by up to 20 % between the earlier runs and was 42 % lower at 7d92dfc, and the budget of 200 CPU minutes and 30 min is not held reliably. It is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run, from its command line to its last file, with one ngspice thread each:
 
 | bench | runs | minutes a run, 6f45e16 | total, 6f45e16 | total, 32405b1 | total, 30f1cc1 | total, 7d92dfc |
 |---|---|---|---|---|---|---|
@@ -544,6 +544,9 @@ The review of the corners work showed that a start-up aid stuck on passes both s
 | ff_cold | 0.014 | 58.24 | 6.82 | 0.278, 0.304 |
 
 The largest aid current is xkickp's leakage at ss_hot. With the final lines the same bench gives settle_us of 0.189 to 0.321 us and ramp_settle_us of 0.311 to 0.346 us at the four corners (private configuration, schematic).
+
+### Start-up after a fast supply ramp
+The startup bench runs one supply ramp, 10 us from 0 V with PD low. Its deck at ss_hot, run outside the project's configuration with only the ramp shortened to 1 us and to 20 ns, settled later than the 0.5 us of bias_ramp_startup, although the bias started in every case. We have not found which node sets the slower settling. No row of the specification binds a supply ramp, and bias_startup holds at every corner, so the circuit stays as it is and the datasheet states the 10 us ramp and the slower settling after faster ramps at ss_hot.
 
 ### The planted faults
 tests/faults/stuck_startup_aid.patch gives the vbn detector's load a size of 2 um / 0.13 um, so the detector never trips. Its [[fault]] fails startup_aid_off. In a patched copy the aid drove 20533 nA at tt and 14198 nA at ss_cold, ota1 drew 372.6 and 111.4 uA, and bias_ramp_startup missed as well (0.558 and 0.513 us), while the unpatched copy passed every row. At ss_cold only the aid row catches it, since 111.4 uA is inside ota1's range.
