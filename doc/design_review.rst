@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no part
      - CI cannot finish in 120 minutes on a machine with 2 cores (232 CPU minutes, with more to come).
      - high
      - Partly fixed. The comparator search starts each halving at the operating point (about 15 s a sample against 33), the convert deck converts eight inputs with the wake-up sample as the first, the ota1 bench moves its probe drives with ``alter``, ota1's extraction is simulated with its fingers merged, the agreement is read inside convert, and the model bench's stage-1 deck runs with trapezoidal integration (design notes, "Run time").
-     - ``.ci/run`` prints its CPU time. The CI of 7d92dfc, with the model, logic and flow benches, the characterisation inside convert and all four faults, took 112.5 CPU minutes and 17.7 min of wall time, and the same work took 201.1 CPU minutes at 27efa64, so the budget is not held reliably and stays as ci_budget in signoff/pending, with each bench's minutes in the design notes, "Run time". The whole converter runs once a corner, the characterisation decks take 1.7 to 2.3 min a corner, and the model bench 1.5 to 2.0 min, so its fault costs about 7 CPU minutes.
+     - ``.ci/run`` prints its CPU time. The CI of 7fa3ff3, with the model, logic and flow benches, the characterisation inside convert and all four faults, took 93.5 CPU minutes and 14.3 min of wall time, and the same work took 201.1 CPU minutes at 27efa64, so the budget is not held reliably and stays as ci_budget in signoff/pending, with each bench's minutes in the design notes, "Run time". The whole converter runs once a corner, the characterisation decks take 1.7 to 2.3 min a corner, and the model bench 1.5 to 2.0 min, so its fault costs about 7 CPU minutes.
    * - 33
      - A command bench loses what signoff does for a deck ($ROOT and the controller's .vvp), and a failed characterisation voids every figure of convert.
      - medium

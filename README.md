@@ -18,7 +18,7 @@ Stage 1 samples VIN on a split capacitor (C1a, C1b, C2 = 1, 1, 2 pF) and resolve
 
 ## Results
 
-The table comes from `signoff run signoff/addicyc.toml` as CI runs it, in a fresh clone of commit 7d92dfc with an empty HOME, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). ota1 and s1_caps are drawn, and every bench that holds them simulates their extraction, ota1's with its parallel fingers merged. signoff writes "on the schematic" for every row whose bench holds any block on its schematic, so the view of each row is given here. The model rows come from the real-number model, whose parameters that run measured at each corner, and the logic rows from the RTL and the routed controller. Every row that is missed is in signoff/pending with its reason.
+The table comes from `signoff run signoff/addicyc.toml` as CI runs it, in a fresh clone of commit 7fa3ff3 with an empty HOME, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). ota1 and s1_caps are drawn, and every bench that holds them simulates their extraction, ota1's with its parallel fingers merged. signoff writes "on the schematic" for every row whose bench holds any block on its schematic, so the view of each row is given here. The model rows come from the real-number model, whose parameters that run measured at each corner, and the logic rows from the RTL and the routed controller. Every row that is missed is in signoff/pending with its reason.
 
 | bench | rows | view |
 |---|---|---|
@@ -90,7 +90,7 @@ The convert command gave these figures at each corner in the same run, with the 
 
 The model bench gave an SNDR of 60.35, 59.57, 60.34 and 60.71 dB at tt, ss_hot, ss_cold and ff_cold (61.91, 60.96, 61.51 and 61.47 dB without noise), with an input-referred noise estimate of 67 to 97 uV from .noise. The logic bench counted no failure in 77 cases and no unknown output after reset, and the routed controller has 0.061 ns of setup slack and 0.159 ns of hold slack at the kit's slow and fast corners with 5 % derate, with no routing or antenna violation. All four planted faults were caught: the C4 unit typed short in stage 2 (model_sndr 50.9 to 51.5 dB), the decision loaded late into DOUT (2072 logic failures), the stuck start-up aid, and the C2 unit wired to C1a in the s1_caps layout.
 
-Power is a limit at tt only. The same CI run gave SIGNOFF PASS for signoff/s1_caps.toml (DRC, LVS, its capacitor ratio on the extraction, and its planted layout fault caught by LVS) and for signoff/ota1.toml (DRC, LVS, and ota1_gain of 67.93 to 75.16 dB on the extraction). signoff/crossed.toml ended SIGNOFF OPEN: ota1_gain is 66.95 dB at ss_hot_bcs and 68.57 dB at ff_hot_low, and the two rail gains miss there as at ss_hot (extracted ota1, schematic bias). `.ci/run` took 17.7 min of wall time and 112.5 CPU minutes of user time on 8 cores. The same work took 201.1 CPU minutes in the CI of 27efa64 (design notes, "Run time"), so the budget of 200 CPU minutes and 30 min is not held reliably and stays as ci_budget in signoff/pending. The design notes give the runs at the crossed corners and on a second set of DC inputs. The other open items are listed in signoff/pending and in the design notes.
+Power is a limit at tt only. The same CI run gave SIGNOFF PASS for signoff/s1_caps.toml (DRC, LVS, its capacitor ratio on the extraction, and its planted layout fault caught by LVS) and for signoff/ota1.toml (DRC, LVS, and ota1_gain of 67.93 to 75.16 dB on the extraction). signoff/crossed.toml ended SIGNOFF OPEN: ota1_gain is 66.95 dB at ss_hot_bcs and 68.57 dB at ff_hot_low, and the two rail gains miss there as at ss_hot (extracted ota1, schematic bias). `.ci/run` took 14.3 min of wall time and 93.5 CPU minutes of user time on 8 cores. The same work took 201.1 CPU minutes in the CI of 27efa64 (design notes, "Run time"), so the budget of 200 CPU minutes and 30 min is not held reliably and stays as ci_budget in signoff/pending. The design notes give the runs at the crossed corners and on a second set of DC inputs. The other open items are listed in signoff/pending and in the design notes.
 
 ## Use
 

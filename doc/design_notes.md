@@ -6,23 +6,23 @@ These notes keep each design failure met while building Addicyc, with its cause 
 
 The convert deck runs 19 us of the whole converter, with the controller co-simulated. It had 922 transistors at first, 808 before the compact phase driver and decode, and 638 after them, on the schematic. The plan allows 12 min a corner.
 
-The last CI run (fresh clone of commit 7d92dfc, `.ci/run` with an empty HOME and CI=true, on 8 cores with nothing else running) took 17.7 min of wall time and 112.5 CPU minutes of user time (0.5 of system time, as `.ci/run` prints at its end), with every bench taking 33 to 54 % less time than in the run of 6f45e16 before it. The run of 6f45e16 took 30.3 min and 193.4 CPU minutes (1.4 of system time). The circuits, benches and models of both are those of commit 32405b1, whose run gave identical figures in 30.6 min and 190.7 CPU minutes, and a run at 27efa64 gave them again in 31.1 min and 201.1 CPU minutes. The run at commit 30f1cc1 did the same work with one shift for every later amplification of the model and took 35.7 min and 230.7 CPU minutes, every bench 10 to 25 % slower. The CI of 2507fc8, without the model, logic and flow benches, the characterisation inside convert and the model and logic faults, took 209.2 CPU minutes, and two more runs of its circuits 219.1 and 218.9. The CPU time of the same work on this machine therefore moved by up to 20 % between the earlier runs and was 42 % lower at 7d92dfc, and the budget of 200 CPU minutes and 30 min is not held reliably. It is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run, from its command line to its last file, with one ngspice thread each:
+The last CI run (fresh clone of commit 7fa3ff3 beside a copy of shared/, `.ci/run` with an empty HOME and CI=true, on 8 cores with nothing else running) took 14.3 min of wall time and 93.5 CPU minutes of user time (0.4 of system time, as `.ci/run` prints at its end), with every bench taking 37 to 63 % less time than in the run of 6f45e16. The run of 7d92dfc before it took 17.7 min and 112.5 CPU minutes, and the run of 6f45e16 30.3 min and 193.4 CPU minutes (1.4 of system time). The circuits, benches and models of all three are those of commit 32405b1, whose run gave identical figures in 30.6 min and 190.7 CPU minutes, and a run at 27efa64 gave them again in 31.1 min and 201.1 CPU minutes. The run at commit 30f1cc1 did the same work with one shift for every later amplification of the model and took 35.7 min and 230.7 CPU minutes, every bench 10 to 25 % slower. The CI of 2507fc8, without the model, logic and flow benches, the characterisation inside convert and the model and logic faults, took 209.2 CPU minutes, and two more runs of its circuits 219.1 and 218.9. The CPU time of the same work on this machine therefore moved by up to 20 % between the earlier runs and was 42 and 52 % lower at 7d92dfc and 7fa3ff3, and the budget of 200 CPU minutes and 30 min is not held reliably. It is listed as ci_budget in signoff/pending after the attempts of "Levers for the CI budget" below. The times below are wall times of each run, from its command line to its last file, with one ngspice thread each:
 
-| bench | runs | minutes a run, 6f45e16 | total, 6f45e16 | total, 32405b1 | total, 30f1cc1 | total, 7d92dfc |
+| bench | runs | minutes a run, 6f45e16 | total, 6f45e16 | total, 32405b1 | total, 30f1cc1 | total, 7fa3ff3 |
 |---|---|---|---|---|---|---|
-| convert | 4 | tt 24.7, ss_hot 23.0, ss_cold 24.5, ff_cold 25.5, of which the characterisation 1.6 to 2.3 | 97.6 | 97.6 | 118.3 | 56.6 |
-| settle | 4 | tt 6.9, ss_hot 6.8, ss_cold 7.4, ff_cold 8.3 | 29.4 | 28.1 | 36.0 | 17.2 |
-| comparator | 120 | 0.15 to 0.33, mean 0.20 | 23.6 | 21.6 | 28.9 | 14.5 |
+| convert | 4 | tt 24.7, ss_hot 23.0, ss_cold 24.5, ff_cold 25.5, of which the characterisation 1.6 to 2.3 | 97.6 | 97.6 | 118.3 | 46.3 |
+| settle | 4 | tt 6.9, ss_hot 6.8, ss_cold 7.4, ff_cold 8.3 | 29.4 | 28.1 | 36.0 | 13.1 |
+| comparator | 120 | 0.15 to 0.33, mean 0.20 | 23.6 | 21.6 | 28.9 | 11.7 |
 | ota1 | 4 | tt 3.4, ss_hot 4.3, ss_cold 5.3, ff_cold 4.6 | 17.6 | 20.9 | 23.7 | 11.1 |
-| model | 4 | tt 1.61, ss_hot 1.38, ss_cold 1.89, ff_cold 1.84 | 6.7 | 6.1 | 6.9 | 3.1 |
-| flow | 1 | 3.1 (two threads) | 3.1 | 2.8 | 3.0 | 1.5 |
-| decode | 4 | 0.46 to 0.52 | 1.9 | 1.6 | 1.9 | 0.9 |
-| ota2 | 4 | 0.37 to 0.50 | 1.6 | 1.2 | 1.8 | 1.0 |
-| powerdown | 1 | 1.25 | 1.2 | 1.2 | 1.4 | 0.7 |
-| startup | 4 | 0.24 to 0.39 | 1.2 | 0.9 | 1.3 | 0.8 |
+| model | 4 | tt 1.61, ss_hot 1.38, ss_cold 1.89, ff_cold 1.84 | 6.7 | 6.1 | 6.9 | 2.9 |
+| flow | 1 | 3.1 (two threads) | 3.1 | 2.8 | 3.0 | 1.2 |
+| decode | 4 | 0.46 to 0.52 | 1.9 | 1.6 | 1.9 | 0.7 |
+| ota2 | 4 | 0.37 to 0.50 | 1.6 | 1.2 | 1.8 | 0.7 |
+| powerdown | 1 | 1.25 | 1.2 | 1.2 | 1.4 | 0.5 |
+| startup | 4 | 0.24 to 0.39 | 1.2 | 0.9 | 1.3 | 0.5 |
 | logic | 1 | 0.07 | 0.1 | 0.1 | 0.1 | 0.0 |
 
-The three faults of signoff/addicyc.toml took 194 s of wall time together at 6f45e16 (175 s at 32405b1, 98 s at 7d92dfc): the model fault reruns the model bench at four corners, the logic fault the logic bench, and the start-up fault the startup bench at four corners. signoff/crossed.toml, signoff/ota1.toml and signoff/s1_caps.toml ran before the converter's configuration in under 3 min together, with the layout fault of s1_caps. By their wall times in the run of 30f1cc1 the new benches and faults take about 26 CPU minutes: the model bench about 7, the characterisation in convert about 8, the model fault about 7, and the flow about 4 with its two threads.
+The three faults of signoff/addicyc.toml took 194 s of wall time together at 6f45e16 (175 s at 32405b1, 98 s at 7d92dfc, 75 s at 7fa3ff3): the model fault reruns the model bench at four corners, the logic fault the logic bench, and the start-up fault the startup bench at four corners. signoff/crossed.toml, signoff/ota1.toml and signoff/s1_caps.toml ran before the converter's configuration in under 3 min together, with the layout fault of s1_caps. By their wall times in the run of 30f1cc1 the new benches and faults take about 26 CPU minutes: the model bench about 7, the characterisation in convert about 8, the model fault about 7, and the flow about 4 with its two threads.
 
 
 
